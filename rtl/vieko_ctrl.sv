@@ -1,0 +1,361 @@
+// Calibration, ring-count sensing and pulse-density regulation for the Vieko converter.
+module vieko_ctrl #(
+  parameter int KP = 3,         // rate LSB (1/1024) per quarter count of error
+  parameter int KI = 1,         // integral LSB (1/65536) per quarter count and cycle
+  parameter int KI_OUT = 12,    // integral gain outside the band
+  parameter int KI_FAR = 48,    // integral gain from four counts low
+  parameter int UNWIND = 256,   // integral taken off per cycle of a toggle held high
+  parameter int FAR_Q = 64,     // start-up error above which the count may rise fast
+  parameter int FULL_Q = 128,   // start-up error above which every cycle may toggle
+  parameter int RISE_FAR = 4,   // counts of rise allowed per window while far
+  parameter int RISE_NEAR = 2   // counts of rise allowed per window near the band
+) (
+  input  logic       clk,
+  input  logic       en,
+  input  logic       ring,
+  output logic       phase,
+  output logic       pwr_en,
+  output logic       sel,
+  output logic       ring_en,
+  output logic       ready,
+  output logic [9:0] threshold_q,   // quarter counts
+  output logic [7:0] window_count,
+  output logic       calibrated
+);
+
+  // RESET
+  logic rst_meta, rst_n;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) {rst_n, rst_meta} <= 2'b00;
+    else     {rst_n, rst_meta} <= {rst_meta, 1'b1};
+
+  // RING COUNTERS
+  // Two 5-bit Gray counters, one on rises and one on falls, so each ring edge moves exactly
+  // one sampled bit and the edge count is the sum of both steps. Neither step depends on the
+  // ring's level at reset, so a lost or extra edge costs one count in one cycle only. The
+  // earlier toggle on rises, with the edges taken as twice the falls plus a parity, relied
+  // on the rises never leading the falls by two; at slow, with VRING near 0.4 V, it read 3
+  // and then -1 edges in turn, and the held -1 stalled start-up. Each counter stays below
+  // 20 steps a cycle with the ring at 1 GHz.
+  logic [4:0] gray_fall, gray_rise;
+
+  function automatic logic [4:0] gray_to_bin(input logic [4:0] g);
+    for (int i = 4; i >= 0; i--)
+      gray_to_bin[i] = (i == 4) ? g[4] : gray_to_bin[i + 1] ^ g[i];
+  endfunction
+
+  function automatic logic [4:0] gray_next(input logic [4:0] g);
+    logic [4:0] b;
+    b = gray_to_bin(g) + 5'd1;
+    return b ^ (b >> 1);
+  endfunction
+
+  always_ff @(negedge ring or negedge en)
+    if (!en) gray_fall <= '0;
+    else     gray_fall <= gray_next(gray_fall);
+
+  always_ff @(posedge ring or negedge en)
+    if (!en) gray_rise <= '0;
+    else     gray_rise <= gray_next(gray_rise);
+
+  // CLOCK DOMAIN CROSSING
+  // One sampling stage. Only a short difference path follows, so a metastable sample has
+  // most of the 20 ns cycle to resolve before the history takes it.
+  logic [4:0] fall_sample, fall_last, rise_sample, rise_last;
+  logic [4:0] fall_step, rise_step;
+  logic [5:0] cycle_edges;
+  logic [4:0] cycle_count;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fall_sample <= '0;
+      fall_last   <= '0;
+      rise_sample <= '0;
+      rise_last   <= '0;
+    end else begin
+      fall_sample <= gray_fall;
+      fall_last   <= fall_sample;
+      rise_sample <= gray_rise;
+      rise_last   <= rise_sample;
+    end
+
+  assign fall_step   = gray_to_bin(fall_sample) - gray_to_bin(fall_last);
+  assign rise_step   = gray_to_bin(rise_sample) - gray_to_bin(rise_last);
+  assign cycle_edges = 6'(fall_step) + 6'(rise_step);
+
+  // A cycle above 31 edges is held at 31, so an overdriven VOUT still reads far above
+  // any threshold and the window sum below stays exact.
+  assign cycle_count = cycle_edges > 6'd31 ? 5'd31 : cycle_edges[4:0];
+
+  // SLIDING WINDOW
+  // The window is this cycle's count plus a running total of the seven before it. An adder
+  // over all eight entries would save the total's register, but the activity that OpenSTA
+  // propagates through such a tree raised the logic power estimate about sixfold.
+  logic [4:0] history [7];
+  logic [7:0] earlier_sum;
+  logic [7:0] window_next;
+
+  assign window_next  = earlier_sum + 8'(cycle_count);
+  assign window_count = window_next;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < 7; i++) history[i] <= '0;
+      earlier_sum <= '0;
+    end else begin
+      history[0] <= cycle_count;
+      for (int i = 1; i < 7; i++) history[i] <= history[i - 1];
+      earlier_sum <= window_next - 8'(history[6]);
+    end
+
+  // SEQUENCE
+  // Gray-ordered states, so SEL and PWR_EN decode from one changing bit and cannot glitch.
+  localparam logic [1:0] SETTLE_REF = 2'b00, SUM_REF = 2'b01, SETTLE_OUT = 2'b11, RUN = 2'b10;
+  logic [1:0] state;
+  logic [6:0] timer;
+  logic       window_end, ready_end, approach;
+
+  assign window_end = (timer[2:0] == 3'd7);
+  assign ready_end  = (timer == 7'd79);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= SETTLE_REF;
+      timer       <= '0;
+      threshold_q <= '0;
+    end else begin
+      timer <= timer + 7'd1;
+      case (state)
+        SETTLE_REF:
+          if (timer == 7'd17) begin
+            state <= SUM_REF;
+            timer <= '0;
+          end
+        SUM_REF: begin
+          if (window_end)
+            threshold_q <= threshold_q + 10'(window_next);
+          if (timer == 7'd31) begin
+            state <= SETTLE_OUT;
+            timer <= '0;
+          end
+        end
+        SETTLE_OUT:
+          if (timer == 7'd9) begin
+            state <= RUN;
+            timer <= '0;
+          end
+        default:
+          if (approach || ready_end)
+            timer <= '0;
+      endcase
+    end
+
+  assign ring_en    = rst_n;
+  assign sel        = rst_n && !state[1];
+  assign pwr_en     = (state == RUN);
+  assign calibrated = pwr_en;
+
+  // ERROR
+  logic [3:0] gap;   // cycles since the last toggle less one, saturating at 15
+  // Quarter counts, positive when VOUT is low.
+  logic signed [11:0] error_q;
+  logic               near, high;
+
+  assign error_q = $signed({2'b00, threshold_q}) - $signed({2'b00, window_next, 2'b00});
+  assign near    = error_q < 12'sd8;
+  assign high    = error_q < -12'sd4;
+
+  // START-UP
+  // Until the count first comes within two counts, a toggle needs the window to be rising
+  // by less than the allowed counts per window. The rise is the window minus its running
+  // average over about eight cycles. Within FULL_Q one cycle is left between toggles, so
+  // each packet reaches the count before the next is decided. The window trails VOUT by
+  // several packets at VIN 3.0 V, fast, and toggling every cycle there overshot 0.9 V.
+  // Near the band a toggle may still follow the last one at once if the two before it were
+  // paced two cycles apart and the window is not rising. At VIN 2.0 V, slow, one toggle
+  // every other cycle carries less than 4 mA, and start-up stalled 40 mV low.
+  logic        approached;
+  logic [11:0] mean_sum;       // window average in eighth counts, then the READY sum
+  logic signed [12:0] rise;    // eighth counts
+  logic        startup_toggle;
+  logic        paced;          // the last toggle came two cycles after the one before
+  logic [7:0]  startup_rate;   // start-up toggles over about sixteen cycles, 1/256 a cycle
+
+  assign approach = pwr_en && near && !approached;
+  assign rise = $signed({2'b00, window_next, 3'b000}) - $signed({1'b0, mean_sum});
+  assign startup_toggle = (error_q >= 12'(FULL_Q)) ? rise < 13'(8 * RISE_FAR)
+                        : (error_q >= 12'(FAR_Q)) ? rise < 13'(8 * RISE_FAR) && gap >= 4'd1
+                        : rise < 13'(8 * RISE_NEAR) && (gap >= 4'd1 || (paced && rise <= 0));
+
+  // FORCED TOGGLES
+  // From two counts low a toggle is forced, but only after a hold-off that halves as the
+  // error doubles. Packets that the window has not seen yet then cannot pile up at
+  // VIN 3.0 V, where one packet is about ten counts.
+  logic       force_toggle;
+
+  always_comb
+    if      (error_q >= 12'sd64) force_toggle = 1'b1;
+    else if (error_q >= 12'sd32) force_toggle = gap >= 4'd1;
+    else if (error_q >= 12'sd16) force_toggle = gap >= 4'd3;
+    else if (error_q >= 12'sd8)  force_toggle = gap >= 4'd7;
+    else                         force_toggle = 1'b0;
+
+  // SAWTOOTH CENTRE
+  // At light load one packet moves the window by up to eleven counts, and a toggle made at
+  // two counts low leaves the mean count well above the threshold. After sixteen cycles
+  // without a toggle, a toggle is therefore held until the error reaches half a packet. The
+  // half packet is learned nine cycles after each toggle that ended such a quiet spell, when
+  // the window holds the whole packet, as the mean of the overshoot and the old value. The
+  // overshoot above the threshold then converges to the trigger below it, and load droop
+  // makes it read low. Below two counts the hold is off and the law is unchanged. A hold
+  // after eight quiet cycles instead cut the 2 mA margin at VIN 3.0 V, fast to 32 degrees.
+  logic [4:0] half_packet;    // quarter counts
+  logic       isolated;       // the last toggle ended a quiet spell
+  logic       quiet, big_packet, gated, learn;
+  logic signed [11:0] overshoot_q;
+  logic [5:0] centre_sum;
+
+  assign quiet       = (gap == 4'd15);
+  assign big_packet  = half_packet >= 5'd8;
+  assign gated       = big_packet && quiet && error_q < $signed({7'd0, half_packet});
+  assign overshoot_q = -error_q;
+  assign centre_sum  = (overshoot_q <= 0) ? 6'(half_packet)
+                     : (overshoot_q >= 12'sd31) ? 6'd31 + 6'(half_packet)
+                     : 6'(overshoot_q) + 6'(half_packet);
+
+  // PI LAW
+  logic        [15:0] integral;
+  logic signed [19:0] rate_raw, integral_next;
+  logic        [10:0] rate;
+  logic        [10:0] accumulator_next;
+  logic        [9:0]  accumulator;
+  logic               overflow, at_limit, toggle;
+
+  // During a quiet spell, and from the toggle that ends it to the next one, the integral
+  // sees the error less the half packet. It then settles where the law toggles at the centre and
+  // does not wind up while a toggle is held.
+  logic signed [11:0] integral_error;
+
+  assign integral_error = (big_packet && (quiet || isolated)) ? error_q - $signed({7'd0, half_packet})
+                                                              : error_q;
+
+  assign rate_raw = 20'(error_q) * 20'(KP) + $signed({4'b0000, integral[15:6]});
+  assign rate     = (rate_raw < 0) ? 11'd0 : (rate_raw > 20'sd1024) ? 11'd1024 : 11'(rate_raw);
+  assign at_limit = (rate_raw >= 20'sd1024 && integral_error > 0) || (rate_raw <= 0 && integral_error < 0);
+  assign accumulator_next = {1'b0, accumulator} + rate;
+  assign overflow = accumulator_next[10];
+
+  // Outside the band of two counts low to one count high the integral runs at a higher
+  // gain, so it learns a new load within a few packets at any packet size. A single gain
+  // high enough for the 0.5 to 4 mA step at VIN 2.0 V, slow left under 45 degrees of phase
+  // margin at VIN 3.0 V, so the highest gain is kept for four counts low and more.
+  logic [6:0] integral_gain;
+
+  always_comb
+    if      (integral_error >= 12'sd16)                            integral_gain = 7'(KI_FAR);
+    else if (integral_error >= 12'sd8 || integral_error < -12'sd4) integral_gain = 7'(KI_OUT);
+    else                                                           integral_gain = 7'(KI);
+
+  // Where start-up toggled on 40 % of cycles or more, the integral starts from that rate, so
+  // it need not wind up from zero against the whole load. Started from zero, it left the
+  // count about four counts low for the first READY sum at VIN 2.0 V, 4 mA, and READY came
+  // at 8.27 us at fast. At light load the start-up rate is mostly the charging of VOUT, and
+  // a seed from it lifted the start-up peaks and delayed READY on the plant, so a lower
+  // rate seeds nothing.
+  logic signed [19:0] integral_seed;
+
+  assign integral_seed = (startup_rate >= 8'd96) ? $signed({4'b0000, startup_rate, 8'd0}) : '0;
+
+  // A toggle that the accumulator asks for but the high count withholds means the integral
+  // commands more than the stage is given, so it is unwound. Without this the integral
+  // kept the rate it reached in the dip after a 0 to 4 mA step, and the high count
+  // regulated alone in a slow limit cycle of 50 to 67 mV.
+  always_comb begin
+    integral_next = $signed({4'b0000, integral});
+    if (!approached)
+      integral_next = approach ? integral_seed : '0;
+    else if (overflow && high)
+      integral_next = integral_next - 20'(UNWIND);
+    else if (!at_limit)
+      integral_next = integral_next + 20'(integral_error) * $signed({13'd0, integral_gain});
+  end
+
+  always_comb
+    if (!approached) toggle = !high && startup_toggle;
+    else             toggle = !high && !gated && (force_toggle || overflow);
+
+  assign learn = isolated && gap == 4'd9;
+
+  // START-UP RATE
+  // The start-up toggles averaged over about sixteen cycles, 240 at a toggle every cycle.
+  // It is frozen once the count approaches.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      startup_rate <= '0;
+    else if (pwr_en && !approached)
+      startup_rate <= startup_rate - (startup_rate >> 4) + (toggle ? 8'd15 : 8'd0);
+
+  // TOGGLES
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase       <= 1'b0;
+      gap         <= 4'd15;
+      approached  <= 1'b0;
+      accumulator <= '0;
+      integral    <= '0;
+      half_packet <= '0;
+      isolated    <= 1'b0;
+      paced       <= 1'b0;
+    end else if (pwr_en) begin
+      if (near)
+        approached <= 1'b1;
+      if (toggle) begin
+        phase    <= !phase;
+        gap      <= 4'd0;
+        isolated <= quiet;
+        paced    <= (gap == 4'd1);
+      end else if (gap != 4'd15)
+        gap <= gap + 4'd1;
+      if (learn)
+        half_packet <= centre_sum[5:1];
+
+      // An overflow withheld by a high count stays pending until the count drops. A forced
+      // toggle empties the accumulator, so the toggle that it was building up to is not
+      // added two cycles later.
+      if (!approached || (toggle && !overflow))
+        accumulator <= '0;
+      else if (overflow && !toggle)
+        accumulator <= 10'd1023;
+      else
+        accumulator <= accumulator_next[9:0];
+
+      integral <= (integral_next < 0) ? 16'd0
+                : (integral_next > 20'sd65535) ? 16'hffff : integral_next[15:0];
+    end
+
+  // READY
+  // The count is summed over ten windows (1.6 us), because a single packet at VIN 3.0 V
+  // moves one window by several counts. The first sum starts when the count approaches,
+  // in the register that held the start-up average.
+  logic signed [14:0] ready_error;
+
+  assign ready_error = $signed({1'b0, mean_sum + 12'(cycle_count), 2'b00})
+                     - $signed({2'b00, threshold_q, 3'b000}) - $signed({4'b0000, threshold_q, 1'b0});
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mean_sum <= '0;
+      ready    <= 1'b0;
+    end else if (pwr_en) begin
+      if (!approached)
+        mean_sum <= approach ? 12'd0 : mean_sum - 12'(mean_sum[11:3]) + 12'(window_next);
+      else if (ready_end) begin
+        mean_sum <= '0;
+        if (ready_error <= 15'sd80 && ready_error >= -15'sd80)
+          ready <= 1'b1;
+      end else
+        mean_sum <= mean_sum + 12'(cycle_count);
+    end
+
+endmodule
