@@ -1,0 +1,143 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vieko import logic_power
+from vieko.logic_power import LogicPowerError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def logic_vcd(tmp_path_factory):
+    work = tmp_path_factory.mktemp("logic")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not on PATH, so the test VCD cannot be made")
+    subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", str(CASES / "logic_power_tb.sv"),
+                    str(ROOT / "rtl" / "vieko_ctrl.sv")], cwd=work, check=True)
+    subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, check=True, capture_output=True)
+    return work / "logic.vcd"
+
+
+# WINDOW
+def test_window_keeps_state_and_shifts_time(tmp_path):
+    vcd = logic_power.Vcd(CASES / "window.vcd")
+    assert vcd.tick == pytest.approx(1e-9)
+    assert vcd.scope_of("ctrl") == "top/ctrl"
+    vcd.write_window(tmp_path / "out.vcd", 15e-9, 40e-9)
+    body = (tmp_path / "out.vcd").read_text().split("$enddefinitions $end")[1].split()
+    assert body == ["#0", "$dumpvars", "1!", '0"', "0#", "b0000", "$", "$end",
+                    "#5", "0!", '1"', "#10", "b0001", "$", "#15", "1!", "#25", "0!", "b0010", "$"]
+
+
+def test_change_at_window_start_is_initial_state(tmp_path):
+    vcd = logic_power.Vcd(CASES / "window.vcd")
+    vcd.write_window(tmp_path / "out.vcd", 20e-9, 30e-9)
+    body = (tmp_path / "out.vcd").read_text().split("$enddefinitions $end")[1].split()
+    assert body == ["#0", "$dumpvars", "0!", '1"', "0#", "b0000", "$", "$end",
+                    "#5", "b0001", "$", "#10", "1!"]
+
+
+def test_window_ends_with_a_time_stamp(tmp_path):
+    vcd = logic_power.Vcd(CASES / "window.vcd")
+    vcd.write_window(tmp_path / "out.vcd", 0.0, 45e-9)
+    body = (tmp_path / "out.vcd").read_text().split("$enddefinitions $end")[1].split()
+    assert body[-3:] == ["b0010", "$", "#45"]
+
+
+@pytest.mark.parametrize("t0, t1", [(15e-9, 80e-9), (30e-9, 30e-9), (40e-9, 20e-9)])
+def test_window_outside_the_record_fails(tmp_path, t0, t1):
+    vcd = logic_power.Vcd(CASES / "window.vcd")
+    with pytest.raises(LogicPowerError):
+        vcd.write_window(tmp_path / "out.vcd", t0, t1)
+
+
+def test_scope_must_exist():
+    with pytest.raises(LogicPowerError, match="scope"):
+        logic_power.Vcd(CASES / "window.vcd").scope_of("dut")
+
+
+# GARBLED INPUT
+@pytest.mark.parametrize("old, new, reason", [
+    ("$enddefinitions $end\n", "", "enddefinitions"),
+    ("$timescale 1ns $end\n", "", "timescale"),
+    ("#30\n1!", "#30\nq!", "cannot read"),
+    ("#30\n1!", "#30\n1%", "undeclared"),
+    ("#40\n", "#15\n", "back"),
+    ("b0001 $", "b0201 $", "vector"),
+    ("$upscope $end\n$upscope $end\n", "$upscope $end\n", "never closed"),
+    ('$var wire 1 " en $end', '$var wire " en $end', "garbled"),
+])
+def test_garbled_vcd_fails(tmp_path, old, new, reason):
+    text = (CASES / "window.vcd").read_text()
+    assert old in text
+    (tmp_path / "bad.vcd").write_text(text.replace(old, new, 1))
+    with pytest.raises(LogicPowerError, match=reason):
+        logic_power.Vcd(tmp_path / "bad.vcd")
+
+
+def test_garbled_vcd_file_fails():
+    with pytest.raises(LogicPowerError):
+        logic_power.estimate_mw(CASES / "garbled.vcd", 0.0, 1e-6)
+
+
+def test_missing_vcd_fails(tmp_path):
+    with pytest.raises(LogicPowerError, match="missing"):
+        logic_power.estimate_mw(tmp_path / "logic.vcd", 0.0, 1e-6)
+
+
+# REPORT
+REPORT = """\
+port bits 3 24
+Annotated 27 pin activities.
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           5.945823e-04 3.076064e-06 7.371379e-08 5.977320e-04  97.7%
+------------------------------------------------------------------------
+Total                6.002789e-04 1.122836e-05 1.849191e-07 6.116922e-04 100.0%
+"""
+
+
+def test_report_total_in_milliwatts():
+    assert logic_power.report_mw(REPORT) == pytest.approx(0.6116922, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Total                6.00", "Totl                 6.00"),
+    ("Annotated 27", "Annotated 3"),
+    ("port bits 3 24\n", ""),
+    ("6.116922e-04 100.0%", "nan 100.0%"),
+    ("port bits 3 24\n", "port bits 3 24\nWarning: power.tcl line 6, clock clk pin clk has no vcd transitions (1453).\n"),
+    ("port bits 3 24\n", "port bits 3 24\nError: power.tcl, 6 cannot open 'window.vcd'.\n"),
+])
+def test_unreadable_report_fails(old, new):
+    assert old in REPORT
+    with pytest.raises(LogicPowerError):
+        logic_power.report_mw(REPORT.replace(old, new))
+
+
+# ESTIMATE
+def test_estimate_is_sane(logic_vcd):
+    running = logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6)
+    assert 0.01 < running < 1.0
+    assert logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6) == running
+
+    # held in reset, the ring is stopped and only the clock tree and flip-flops switch
+    assert logic_power.estimate_mw(logic_vcd, 0.0, 90e-9) < 0.9 * running
+
+
+def test_missing_liberty_fails(logic_vcd, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(LogicPowerError, match="nokit"):
+        logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6)
+
+
+def test_missing_sta_fails(logic_vcd, monkeypatch):
+    monkeypatch.setattr(logic_power.shutil, "which", lambda name: None)
+    with pytest.raises(LogicPowerError, match="PATH"):
+        logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6)

@@ -1,0 +1,315 @@
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "vieko_ctrl.sv"
+COSIM_TOP = ROOT / "rtl" / "vieko_cosim.sv"
+CACHE = ROOT / "build" / "logic_power"
+CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+LIBERTY = f"{CELLS}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+LEF = (f"{CELLS}/lef/sg13g2_tech.lef", f"{CELLS}/lef/sg13g2_stdcell.lef")
+TOP = "vieko_ctrl"
+CLOCK_PERIOD_NS = 20.0
+TOOL_TIMEOUT = 600              # s
+PORTS = ("clk", "en", "ring")   # inputs every scope of the logic must hold
+
+SYNTHESIS = """\
+read_slang {rtl}
+synth -top {top} -flatten
+dfflibmap -liberty {liberty}
+abc -liberty {liberty}
+opt_clean -purge
+hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+setundef -zero
+write_verilog -noattr -noexpr -nohex -nodec {netlist}
+"""
+
+POWER = """\
+read_liberty {liberty}
+read_verilog {netlist}
+link_design {top}
+create_clock -name clk -period {period} [get_ports clk]
+puts "port bits [llength [all_inputs]] [llength [all_outputs]]"
+read_vcd -scope {scope} {vcd}
+report_power -digits 6
+"""
+
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+SCALAR_VALUES = set("01xXzZ")
+MARKERS = {"$dumpvars", "$dumpall", "$dumpon", "$dumpoff", "$end"}
+
+
+class LogicPowerError(RuntimeError):
+    pass
+
+
+def kit_file(relative):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise LogicPowerError(f"PDK_ROOT is not set, so {relative} cannot be found")
+    path = Path(pdk) / relative
+    if not path.is_file():
+        raise LogicPowerError(f"{path} is missing")
+    return path
+
+
+def liberty():
+    return kit_file(LIBERTY)
+
+
+def tool(*names):
+    for name in names:
+        found = shutil.which(name)
+        if found:
+            return found
+    raise LogicPowerError(f"none of {', '.join(names)} is on PATH")
+
+
+def run(command, cwd, what, env=None):
+    try:
+        result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True,
+                                timeout=TOOL_TIMEOUT, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise LogicPowerError(f"{what} timed out after {TOOL_TIMEOUT} s") from None
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise LogicPowerError(f"{what} exited with {result.returncode}: {output.strip()[-2000:]}")
+    return output
+
+
+# SYNTHESIS
+def netlist():
+    if not RTL.is_file():
+        raise LogicPowerError(f"{RTL} is missing")
+    library = liberty()
+    key = hashlib.sha256(RTL.read_bytes() + SYNTHESIS.encode() + str(library).encode()).hexdigest()
+    cached = CACHE / f"{TOP}_{key[:16]}.v"
+    if cached.is_file():
+        return cached
+
+    yosys = tool("yosys")
+    CACHE.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=CACHE) as work:
+        work = Path(work)
+        script = work / "synth.ys"
+        script.write_text(SYNTHESIS.format(rtl=RTL, top=TOP, liberty=library, netlist=work / "netlist.v"))
+
+        # abc hangs when TERM is unset and TMPDIR is long, as it is in CI
+        env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+        run([yosys, "-q", "-l", str(work / "synth.log"), str(script)], work, "yosys", env)
+
+        written = work / "netlist.v"
+        if not written.is_file() or f"module {TOP}(" not in written.read_text():
+            raise LogicPowerError(f"yosys wrote no netlist of {TOP}")
+        os.replace(written, cached)
+    return cached
+
+
+# VCD
+def instance_name():
+    try:
+        text = COSIM_TOP.read_text()
+    except OSError as error:
+        raise LogicPowerError(f"{COSIM_TOP}: cannot read ({error.strerror or error})") from error
+    found = re.findall(rf"\b{TOP}\s+(?:#\s*\(.*?\)\s*)?(\w+)\s*\(", text, re.DOTALL)
+    if len(found) != 1:
+        raise LogicPowerError(f"{COSIM_TOP}: expected one instance of {TOP}, found {len(found)}")
+    return found[0]
+
+
+class Vcd:
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            text = self.path.read_text(errors="strict")
+        except (OSError, UnicodeDecodeError) as error:
+            raise LogicPowerError(f"{self.path}: cannot read ({error})") from error
+
+        end = re.search(r"\$enddefinitions\s+\$end", text)
+        if not end:
+            raise LogicPowerError(f"{self.path}: no $enddefinitions, so not a VCD")
+        self.header = text[:end.end()]
+        self.tick = self._timescale()
+        self.scopes = self._scopes()
+        self.ids = {identifier for variables in self.scopes.values() for identifier in variables.values()}
+        self.events = self._events(text[end.end():].split())
+        if not self.events:
+            raise LogicPowerError(f"{self.path}: no value changes")
+
+    def _timescale(self):
+        found = re.search(r"\$timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s+\$end", self.header)
+        if not found:
+            raise LogicPowerError(f"{self.path}: no readable $timescale")
+        return int(found.group(1)) * TIME_UNITS[found.group(2)]
+
+    def _scopes(self):
+        scopes = {}
+        path = []
+        tokens = self.header.split()
+        position = 0
+        while position < len(tokens):
+            token = tokens[position]
+            if token == "$scope":
+                path.append(tokens[position + 2])
+                scopes.setdefault("/".join(path), {})
+                position += 4
+            elif token == "$upscope":
+                if not path:
+                    raise LogicPowerError(f"{self.path}: $upscope outside every scope")
+                path.pop()
+                position += 2
+            elif token == "$var":
+                close = tokens.index("$end", position)
+                fields = tokens[position + 1:close]
+                if len(fields) < 4 or not path or not fields[1].isdigit():
+                    raise LogicPowerError(f"{self.path}: garbled $var {' '.join(fields)}")
+                scopes["/".join(path)][fields[3]] = fields[2]
+                position = close + 1
+            else:
+                position += 1
+        if path:
+            raise LogicPowerError(f"{self.path}: scope {'/'.join(path)} is never closed")
+        return scopes
+
+    def _events(self, tokens):
+        events = []
+        time = 0
+        position = 0
+        while position < len(tokens):
+            token = tokens[position]
+            position += 1
+            if token.startswith("#"):
+                try:
+                    stamp = int(token[1:])
+                except ValueError:
+                    raise LogicPowerError(f"{self.path}: bad time stamp {token!r}") from None
+                if stamp < time:
+                    raise LogicPowerError(f"{self.path}: time goes back from {time} to {stamp}")
+                time = stamp
+                events.append((time, None, None))
+            elif token in MARKERS:
+                continue
+            elif token == "$comment":
+                try:
+                    position = tokens.index("$end", position) + 1
+                except ValueError:
+                    raise LogicPowerError(f"{self.path}: $comment never closed") from None
+            elif token[0] in SCALAR_VALUES and len(token) > 1:
+                events.append((time, self._known(token[1:]), token[0]))
+            elif token[0] in "bBrR" and position < len(tokens):
+                if token[0] in "bB" and not set(token[1:]) <= SCALAR_VALUES:
+                    raise LogicPowerError(f"{self.path}: bad vector value {token!r}")
+                events.append((time, self._known(tokens[position]), token + " "))
+                position += 1
+            else:
+                raise LogicPowerError(f"{self.path}: cannot read {token!r} at time {time}")
+        return events
+
+    def _known(self, identifier):
+        if identifier not in self.ids:
+            raise LogicPowerError(f"{self.path}: value for undeclared id {identifier!r}")
+        return identifier
+
+    @property
+    def end(self):
+        return self.events[-1][0] * self.tick
+
+    def scope_of(self, instance):
+        matches = [path for path, variables in self.scopes.items()
+                   if path.split("/")[-1] == instance and all(port in variables for port in PORTS)]
+        if len(matches) != 1:
+            raise LogicPowerError(f"{self.path}: expected one scope of instance {instance} "
+                                  f"with ports {', '.join(PORTS)}, found {len(matches)}")
+        return matches[0]
+
+    # Keep the state at t0 as the initial values and the changes in (t0, t1], shifted to start
+    # at zero. OpenSTA takes the activity over the span between the first and last time stamps.
+    def write_window(self, path, t0, t1):
+        start = round(t0 / self.tick)
+        stop = round(t1 / self.tick)
+        if not stop > start or start < 0:
+            raise LogicPowerError(f"empty logic power window [{t0:e}, {t1:e}] s")
+        if self.events[0][0] > start:
+            raise LogicPowerError(f"{self.path}: starts at {self.events[0][0] * self.tick:e} s, "
+                                  f"after the window start {t0:e} s")
+        if self.end < t1 - 1e-9 * CLOCK_PERIOD_NS:
+            raise LogicPowerError(f"{self.path}: ends at {self.end:e} s, before the window end {t1:e} s")
+
+        state = {}
+        lines = [self.header, "#0", "$dumpvars"]
+        changes = []
+        stamp = None
+        for time, identifier, value in self.events:
+            if identifier is None or time > stop:
+                continue
+            if time <= start:
+                state[identifier] = value
+                continue
+            if time != stamp:
+                changes.append(f"#{time - start}")
+                stamp = time
+            changes.append(f"{value}{identifier}")
+        lines += [f"{value}{identifier}" for identifier, value in state.items()]
+        if stamp != stop:
+            changes.append(f"#{stop - start}")
+        lines += ["$end", *changes, ""]
+        Path(path).write_text("\n".join(lines))
+
+
+# POWER
+def report_mw(output):
+    if re.search(r"^Error", output, re.MULTILINE):
+        raise LogicPowerError(f"OpenSTA: {output.strip()[-2000:]}")
+    for code in ("1450", "1452", "1453"):
+        warning = re.search(rf"^Warning: .*{code}.*$", output, re.MULTILINE)
+        if warning:
+            raise LogicPowerError(f"OpenSTA: {warning.group(0)}")
+
+    ports = re.search(r"^port bits (\d+) (\d+)$", output, re.MULTILINE)
+    annotated = re.search(r"^Annotated (\d+) pin activities\.$", output, re.MULTILINE)
+    if not ports or not annotated:
+        raise LogicPowerError(f"OpenSTA report not understood: {output.strip()[-2000:]}")
+    expected = int(ports.group(1)) + int(ports.group(2))
+    if int(annotated.group(1)) != expected:
+        raise LogicPowerError(f"the VCD annotated {annotated.group(1)} of {expected} port bits")
+
+    number = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+    total = re.search(rf"^Total\s+{number}\s+{number}\s+{number}\s+{number}\s", output, re.MULTILINE)
+    if not total:
+        raise LogicPowerError(f"no Total line in the OpenSTA power report: {output.strip()[-2000:]}")
+    watts = float(total.group(4))
+    if not (math.isfinite(watts) and watts > 0):
+        raise LogicPowerError(f"OpenSTA reports {watts} W")
+    return 1e3 * watts
+
+
+def estimate_mw(vcd_path, t0, t1):
+    vcd_path = Path(vcd_path)
+    if not vcd_path.is_file():
+        raise LogicPowerError(f"{vcd_path} is missing")
+    vcd = Vcd(vcd_path)
+    scope = vcd.scope_of(instance_name())
+    design = netlist()
+    library = liberty()
+    sta = tool("sta", "openroad")
+
+    # OpenROAD reads a netlist only into a database, so it needs the cells' LEF first
+    preamble = ""
+    if Path(sta).name == "openroad":
+        preamble = "".join(f"read_lef {kit_file(lef)}\n" for lef in LEF)
+
+    with tempfile.TemporaryDirectory() as work:
+        work = Path(work)
+        window = work / "window.vcd"
+        vcd.write_window(window, t0, t1)
+        script = work / "power.tcl"
+        script.write_text(preamble + POWER.format(liberty=library, netlist=design, top=TOP,
+                                                  period=CLOCK_PERIOD_NS, scope=scope, vcd=window))
+        output = run([sta, "-no_init", "-no_splash", "-exit", str(script)], work, "OpenSTA")
+    return report_mw(output)
