@@ -1,0 +1,33 @@
+* Vieko regulation: calibration with VOUT precharged, then regulation at a fixed load
+
+.param ten=0.1u
+.include $ROOT/circuits/vieko.sp
+.include $ROOT/benches/converter.inc
+
+* load switched on with PWR_EN
+Bload_a load_a 0 V = {iload} * 0.5 * (1 + tanh(40 * (v(xdut.pwr_en) - {vdd / 2})))
+
+.ic v(vout)=0.8
+
+* At 0.5 mA and VIN 3.0 V one toggle period is up to 2.5 us (fast), and the window needs two
+* whole periods after 2.5 us of regulation, so light-load runs are 3 us longer.
+.csparam tstop={iload < 1m ? 10.5u : 7.5u}
+
+.control
+save vout vin vdd ready xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring vin_src vdd_src vvin#branch vvdd#branch
+tran 0.25n $&tstop 0 1n
+rusage time
+let phase = v(xdut.phase)
+let pwr_en = v(xdut.pwr_en)
+let sel = v(xdut.sel)
+let cp = v(xdut.xps.cp)
+let cn = v(xdut.xps.cn)
+let vring = v(xdut.vring)
+let pvin = -v(vin_src) * vvin#branch
+let pvdd = -v(vdd_src) * vvdd#branch
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt vout phase pwr_en ready sel iload pvin pvdd vin vdd cp cn vring
+.endc
+.end
