@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was read against the requirements alone, and concrete cases were worked through it
+by arithmetic; a difference-equation model of the loop checked the first two. The plan was
+fixed before any circuit was drawn, and no requirement was eased. A second reading of the plan
+later gave the four cases of the second table. Each held for the plan as written, and each was
+fixed in the design.
+
+The "covered by" column names the bench row, test or command that shows the case. A row name
+alone is a row of ``signoff run signoff/vieko.toml``. Where the covering run does not exist
+yet, the case stands on the pending list, and the column says so.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One packet moves VOUT by 14 mV at VIN 2.0 V slow and by 59 mV at VIN 3.0 V fast, so a
+       fixed loop gain that holds the droop at slow oscillates at fast.
+     - high
+     - The error is refreshed every cycle from a sliding eight-cycle window. The gain is set
+       for 45° of phase margin at the largest packet on the real-number plant, and forced
+       toggles with a hold-off carry the droop at the smallest packet (see the second table,
+       case 2, for why no burst measures the gain).
+     - ``make plant`` (slow, tt and fast at VIN 2.0, 2.5 and 3.0 V); rows droop, loop_settle
+       and vout_mean at every corner
+   * - 2
+     - The regulation bench applied 4 mA at PWR_EN and measured after 0.5 µs, so it measured
+       a 0 to 4 mA step and failed at VIN 2.0 V slow.
+     - high
+     - The window starts at least 2.5 µs after PWR_EN, holds at least two whole toggle
+       periods over at least 1.5 µs, and fails when its halves differ by more than 5 mV.
+     - ``test_whole_period_window_is_latest_even_span``, ``test_half_drift_sign_and_size``,
+       the regulation_drift case of ``test_bench_fails``; regulation prints drift_mv at every
+       corner
+   * - 3
+     - A soft start ramped by time overshoots to 1.06 to 1.26 V at VIN 3.0 V fast, 0.5 mA,
+       and the integral winds up while the ring is stopped below 0.45 V.
+     - high
+     - The start-up limits the rise of the count per window, not the time. The integral is
+       zero until the count first comes near the threshold, then frozen at a rate limit and
+       clamped. No toggle is made while the count is more than one above the threshold.
+     - rows startup at VIN 2.0 and 3.0 V, 0.5 and 4 mA, with vout_peak_v printed; ``make
+       plant``. The case with VIN arriving after EN is on the pending list.
+   * - 4
+     - With VDD absent and EN low, each cross-coupled shifter keeps any state, so VOUT can
+       reach 126 mV, and with both shifters on S1 to S4 short VIN to VSS.
+     - high
+     - A VDD-absent clamp in the VIN domain holds each latch in its switch-off state until
+       VDD passes about 0.8 V.
+     - row powerup_off (both supply orders, latches forced on, VDD collapse while toggling)
+   * - 5
+     - Judged on 160 ns averages, a 59 mV packet sawtooth at VIN 3.0 V fast is never in band.
+     - high
+     - In band is judged on the 1.5 µs moving mean, as the mean VOUT is.
+     - ``test_packet_sawtooth_reads_in_band``, ``test_sawtooth_off_centre_never_settles``;
+       rows startup and loop_settle at fast
+   * - 6
+     - With the count refreshed every eighth cycle, a step early in a window is seen 317 ns
+       late, and droop reaches 106 to 124 mV at VIN 2.0 V slow.
+     - medium
+     - The sliding window of case 1. Two counts low forces toggles.
+     - ``make plant`` steps at all eight phases of the window and prints the worst. The
+       transistor loadstep runs one phase, and the sweep of phases on transistors is on the
+       pending list.
+   * - 7
+     - The ring is fastest at ff and cold. A counter with one bit of headroom wraps near
+       VOUT 1.2 V, reads low, and the loop drives VOUT towards VIN/2.
+     - medium
+     - Fast is ff at -40 C and slow_cold is added. Each cycle's edge count saturates at 31,
+       so the window sum can never wrap.
+     - sensor at VRING 0.84, 1.2 and 1.5 V at every corner; ``make plant`` runs the logic
+       with the ring at 1 GHz
+   * - 8
+     - The logic draws no current in co-simulation, so the 1.2 V rail misses about 0.5 mW.
+     - medium
+     - The logic's power is added to the rail as an OpenSTA estimate from the synthesised
+       netlist and the run's own activity, and the figure says so.
+     - ``test_efficiency_adds_logic_to_the_rail`` (both files), ``test_estimate_is_sane``;
+       regulation and lightload print logic_mw
+   * - 9
+     - On a series-to-parallel toggle CN goes to -0.5 V with equal switch widths at VIN
+       3.0 V, and to -1.4 V if S3 turns on before S4.
+     - medium
+     - S4 is wider than S3 and its driver is fast, while the S3 driver has a weak last
+       pull-up, so S4 is on before S3 conducts.
+     - own row startup_cn (cn_min_v at least -0.3 V) at every corner; the start-up
+       measurement fails below -0.3 V
+   * - 10
+     - At 0.1 mA a toggle comes every 6.4 µs, so a fixed 10 µs window reads half or double
+       the power.
+     - low
+     - Light-load power is integrated over whole toggle periods, at least two, with the
+       stored energy corrected.
+     - ``test_light_load_power_over_whole_periods``, ``test_light_load_fixed_window_is_wrong``,
+       ``test_light_load_removes_stored_energy``
+   * - 11
+     - The overhead list summed to 0.98 mW, not the 0.9 mW it claimed.
+     - low
+     - The list was restated with gate drive from 1.7 mm of switch width and the logic at
+       0.2 mW.
+     - row efficiency_stretch at tt; regulation prints pvin_mw, pvdd_mw and logic_mw
+   * - 12
+     - Fixed 10.1 µs start-up runs alone took half of a 130 CPU-minute CI.
+     - low
+     - Start-up runs stop 2 µs after READY rises. Every run prints cpu_s.
+     - every whole-converter bench prints cpu_s
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At VIN 3.0 V fast and about 1 mA, one 59 mV packet comes every 0.62 µs. READY needed
+       the count within two counts for four windows (0.64 µs), which the sawtooth always
+       leaves, so READY never rose.
+     - high
+     - READY is judged on the count summed over ten windows (1.6 µs) and compared with ten
+       thresholds, within two counts a window.
+     - ``make plant`` prints the READY time at every corner and VIN, and fails if it never
+       rises; the start-up measurement fails unless READY rises and stays high; own rows
+       startup_ready and startup_ready_1ma (VIN 3.0 V, 1 mA, every corner)
+   * - 2
+     - The start-up burst that measured counts per toggle also measured the load. At VIN
+       2.0 V slow and 4 mA eight toggles read 0.2 counts a toggle for a true 1.2, so the
+       gain came out six times too high.
+     - high
+     - The burst is removed. A fixed proportional and integral gain is used, chosen stable
+       at the largest packet, with forced toggles from two counts low for the droop at the
+       smallest.
+     - ``make plant`` loadstep and startup lines at slow VIN 2.0 V and fast VIN 3.0 V; rows
+       droop and loop_settle
+   * - 3
+     - At VIN 2.0 V slow and 4 mA the integral was held until the first crossing, and the
+       proportional term alone could not reach the threshold, so VOUT stalled near 0.775 V
+       and the gain was never measured.
+     - medium
+     - The integral is released when the count first comes within two counts of the
+       threshold. The start-up measurement fails unless READY rises, so a stalled sequence
+       fails the row.
+     - ``make plant`` startup at slow VIN 2.0 V and 4 mA; rows startup and own row
+       startup_ready
+   * - 4
+     - The S4 rule kept CN above -0.3 V only at VOUT 0.8 V. At VOUT 0 V and VIN 3.0 V the
+       first toggles can take CN to -0.6 V.
+     - high
+     - S4 turns on ahead of S3 and S3 turns on slowly (a weak last pull-up in its driver),
+       so CN is held near VSS while S3 ramps in, from VOUT 0 V on.
+     - own row startup_cn on the start-up bench at every corner, VIN 3.0 V included; the
+       start-up measurement fails below -0.3 V

@@ -1,0 +1,123 @@
+# Design failures
+
+Each entry is a failure met while building Vieko, with its cause and the fix that was made.
+
+## Typical-run error read as met when VOUT was low
+
+- Cause: the typical bench printed the worst mean error with its sign, and the locked row bounds it only from above, so a VOUT 60 mV low would have read as met.
+- Fix: the bench prints the size of the worst error as `vout_error_mv` and the signed value beside it as `vout_error_signed_mv`.
+
+## Light-load power test lost a quarter of its pulse
+
+- Cause: the known-answer signal for the light-load power was sampled on a coarse time grid, and its narrow current pulse fell between samples.
+- Fix: the test signal adds samples at the pulse's corners, so the integral of the record equals the packet energy.
+
+## Droop test step had no repeated time point
+
+- Cause: the first droop test built its step without a repeated time point, so the step became a ramp across one sample and moved the pre-step mean.
+- Fix: the test step carries a repeated time point, as ngspice writes one at a breakpoint.
+
+## CPU seconds missing from whole-converter runs
+
+- Cause: ngspice prints its analysis time only when asked after a `tran` in a control block, so the measurement had no `cpu_s` and failed.
+- Fix: every whole-converter deck runs `rusage time` after its transient.
+
+## Ring shifter failed at ss and cold
+
+- Cause: at ss and -40 C the ring's tap swings to about 0.45 V, which is below threshold for the shifter's input pair. A cross-coupled latch then cannot flip against its VDD pmos loads.
+- Fix: the shifter to VDD is a current mirror, whose input only has to steer a small current. The ring's first stage holds its tap low when disabled, so the mirror draws no current then.
+
+## Ring counted twice and clock ticked twice in co-simulation
+
+- Cause: the analog-to-digital bridge had separate low and high thresholds, and it sends x while an input lies between them. Icarus takes 0 to x and x to 1 as two edges, so a ring edge was sometimes counted twice and CLK sometimes ticked twice. The window sum then jumped by 20 counts from one cycle to the next, and at VIN 3.0 V the loop fired four packets in a row (230 mV of ripple at tt, 4 mA).
+- Fix: the bridge has one threshold at half of VDD, so no input is ever x.
+
+## Power stage could not carry 4 mA at ss and 125 C
+
+- Cause: with the first sizes (S2 500 um, S3 400 um) and a three-stage dead-time chain, the stage delivered 2.1 mA at VIN 2.0 V with a toggle every cycle, less than with a toggle every other cycle. The dead time took 6 ns of each 20 ns phase, and S2 and S3 have only VIN - VOUT of gate drive. The regulation run at slow, VIN 2.0 V and 4 mA settled at 0.655 V.
+- Fix: one dead-time stage, S2 and S3 at 1500 um, S4 at 2000 um, and final drivers scaled with the gates. A stand-alone stage run with VOUT held at 0.8 V then gave 5.5 mA at ss and 125 C with a toggle every cycle.
+
+## CP above VIN + 0.6 V at the first toggle
+
+- Cause: with every switch open before PWR_EN, the flying capacitor leaked up to about VIN. The first state was series, which lifted CN to VOUT and CP to VIN + VOUT, clamped at 3.68 V by the S1 junction, above the 3.3 V rating.
+- Fix: the PHASE buffer is an inverter, so the first state after PWR_EN is parallel, and a charged flying capacitor discharges into VOUT.
+
+## VOUT charged from VREF while VDD was absent
+
+- Cause: without VDD every gate of the sense mux sits at 0 V, so both pmos pass gates conduct and VREF charged VOUT through VRING. The power-up bench read 141 mV at tt and 180 mV at fast, against 100 mV.
+- Fix: an inverter powered from VREF turns VDD into NOVDD, which opens a series pass gate in each mux path until VDD is up. Both paths carry one, so the calibration still cancels the drop. The power-up bench then read 54 mV at tt and 59 mV at fast.
+
+## VIN above 3.3 V with the shifter latches forced on
+
+- Cause: with all four switches forced on at the start of the power-up bench, about 176 mA flowed through the 1 nH package, and the VDD-absent clamp cut it within 2 ns. With 100 pF of VIN decoupling, VIN rang to 3.365 V at fast.
+- Fix: 300 pF of VIN decoupling in the power stage, which held the highest thick-oxide voltage to 3.22 V in the same run.
+
+## Start-up overshoot to 0.908 V on the plant
+
+- Cause: the window trails VOUT by several packets, and start-up allowed a toggle every cycle down to 16 counts low (fast, VIN 3.0 V, 4 mA).
+- Fix: from 32 counts low a start-up toggle needs one idle cycle before it.
+
+## Phase margin of 43° on the plant
+
+- Cause: one outer integral gain of 32 put the PI zero too close to the crossover at slow VIN 3.0 V and fast VIN 2.5 V.
+- Fix: the outer gain is 12 from two to four counts low and above the band, and 48 from four counts low.
+
+## READY never rose at fast, VIN 3.0 V, 0.5 mA on the plant
+
+- Cause: one packet is about 10.7 counts there. Toggles were forced from two counts low, so the sawtooth's mean sat 2 to 3.5 counts above the threshold, outside READY's two counts, and VOUT was about 15 mV high.
+- Fix: the logic learns half a packet from the overshoot after an isolated toggle, and at light load it holds a toggle until the count is half a packet low. The mean then sat within 1.65 counts.
+
+## Second packet after a held toggle
+
+- Cause: while a toggle was held, the integral wound up on the held error, and the next overflow sent a second packet (0.88 V, 105 mV of ripple at 1 mA on the plant).
+- Fix: during a quiet spell and up to the next toggle the integral works on the error less the half packet.
+
+## Logic power estimate of 9.98 mW
+
+- Cause: RING fed a data input of a flip-flop on CLK, and OpenSTA propagated the ring's activity through the whole window adder.
+- Fix: a toggle flip-flop on ring rises stands in for the ring level, and the window keeps a running total.
+
+## Ring tap stalled at VRING 0.45 V
+
+- Cause: the tap inverters were 0.13 um long, and the kit's short devices have the higher threshold. TAP reached only 0.25 V, so RING did not toggle at 0.45 V, even at tt. The first sensor bench swept only from 0.78 V and did not show it.
+- Fix: the tap inverters and the head switch are 0.5 um long, the ring stages went from 0.9 to 0.85 um to keep the frequency, and the sensor bench has a 0.45 V point.
+
+## Mirror shifter drew 22 uW at fast
+
+- Cause: the 0.3 um input pair of the ring's shifter set a large static current while TAP is high.
+- Fix: the pair is 0.15 um wide (16 uW). A 1 um length was tried, but it left RING high for only 20 % of the period at 1.5 V, fast.
+
+## Start-up stalled near 0.35 V at slow, VIN 2.0 V, 4 mA
+
+- Cause: the ring counter took the edges as twice the falls plus the parity of a toggle on rises, which holds only while the rises never lead the falls by two. In the transistor start-up run at slow, with VRING at 0.3 to 0.47 V and about one ring edge a cycle, the cycle count read 3 and then -1 in turn. The -1 was held at 31, the window read over 100 counts, the high count blocked every toggle, and READY never rose.
+- Fix: a Gray counter on rises beside the one on falls, with the cycle count as the sum of both steps. The plant has a case with the ring at 25 MHz and high when EN rises; the old counter read 136 counts there, the new one 8.
+
+## Integral wound up after the load was switched on at PWR_EN
+
+- Cause: at tt, VIN 2.0 V, 4 mA the regulation bench switches the full load on with the integral at zero. KI_FAR carried the integral to about 73 % while the stage toggled on about 50 % of cycles, and the high count then regulated alone: 67 mV of ripple and window halves 6.5 mV apart in the transistor run.
+- Fix: every cycle in which an overflow is held by the high count, the integral is lowered by 256. The plant's regulation case copies the bench and fails when the integral commands more than ten points above the toggled share.
+
+## Start-up stalled 40 mV low at slow, VIN 2.0 V, 4 mA on the plant
+
+- Cause: near the band start-up left one idle cycle between toggles, and one toggle every other cycle carries only about 3.9 mA at slow once the plant takes off the charge lost at close toggles.
+- Fix: a start-up toggle may follow the last one at once when the two before it were two cycles apart and the window is not rising.
+
+## READY at 8.27 us at fast, VIN 2.0 V, 4 mA
+
+- Cause: the integral was released from zero when the count approached, and wound up against the whole 4 mA load for about a microsecond. The first 1.6 us READY sum read about four counts low, so READY waited for the second (signoff run, startup at fast).
+- Fix: where start-up toggled on 40 % of cycles or more, the integral is released at that rate. READY came at 6.67 us at fast, 5.89 us at tt and 6.23 us at slow in the next sign-off run.
+
+## Regulation halves 5.16 mV apart at tt, VIN 3.0 V, 0.5 mA
+
+- Cause: one toggle period there is about 2.2 us, so the window held a single period, and its halves were one series state against one parallel state.
+- Fix: the window holds at least two whole periods, one to each half, and runs at 0.5 mA last 10.5 us instead of 7.5 us. The halves then differed by 0.15 mV (signoff sim, regulation at tt).
+
+## Light-load run with too few toggles
+
+- Cause: the flying capacitor started empty, so PWR_EN itself moved a 60 mV packet into VOUT, and the 10 us run held only two toggles after it, where two whole periods need three.
+- Fix: the flying capacitor starts at its parallel-state voltage and the run lasts 12 us, which held two whole periods (0.708 mW, signoff run, lightload at tt).
+
+## Typical run without a window at 0.5 mA
+
+- Cause: one toggle comes every 0.65 to 0.8 us at 0.5 mA, and the 3 us segment, less its first microsecond, held only one whole period of 1.34 us.
+- Fix: the 0.5 mA segment is 5 us long; with 4 us the last four toggles still held one period only.
