@@ -39,10 +39,10 @@ The sensor core is the sense mux, the ring and its level shifter.
 
 ## Results at typical
 
-Each figure comes from one run of `signoff run signoff/vieko.toml` at commit e842e42, whose
-circuits, logic and benches are those of this README, at tt (27 C, VDD 1.20 V); the Run column
-names the bench and its point. A
-figure at the other corners is in the same run's report, `build/signoff/vieko/report.json`.
+Each figure comes from one run of `signoff run signoff/vieko.toml` at commit 595d51e, made by
+`.ci/run` on a clean clone; its circuits, logic and benches are those of this README, at tt (27
+C, VDD 1.20 V); the Run column names the bench and its point. A figure at the other corners is
+in the same run's report, `build/signoff/vieko/report.json`.
 
 | Figure | Value at tt | Limit | Run |
 |---|---|---|---|
@@ -70,16 +70,17 @@ figure at the other corners is in the same run's report, `build/signoff/vieko/re
 
 The verdict of that run is SIGNOFF OPEN: every transistor row is met at every corner, and the
 rows of parts not built yet (the fitted model, the logic bench and reset test, the logic's
-flow) stand in `signoff/pending`. The run took 2702 s of wall time for its rows on 8 cores,
-and its longest single run 715 CPU s (regulation at fast, VIN 2.0 V, 0.5 mA).
+flow) stand in `signoff/pending`. The run took 3888 s of wall time for its rows on 8 cores
+(3976 s for the whole of `.ci/run`), and its longest single run 1013 CPU s (typ at tt, VIN
+2.4 V, 3 mA).
 
 ![VOUT, PHASE, VRING and READY of the typical run](doc/typ_tt.png)
 
-The plot is the typical run at tt, VIN 2.4 V and 3 mA (`signoff sim signoff/vieko.toml typ
---corner tt`, the same deck as `make typ`). Calibration counts the ring from VREF until about
-1.13 us; VRING then follows VOUT. Start-up reaches the band at 2.78 us and READY rises at
-4.33 us. At 0.5 mA (4.5 to 9.5 us) the toggles are sparse and the sawtooth larger; at 4 mA
-(9.5 to 12.5 us) and 3 mA the toggles are dense.
+The plot is the typical run at tt, VIN 2.4 V and 3 mA, from the signoff run above (commit
+595d51e), drawn by `python3 -m vieko.plot` as `make typ` draws its own. Calibration counts the
+ring from VREF until about 1.13 us; VRING then follows VOUT. Start-up reaches the band at 2.78
+us and READY rises at 4.33 us. At 0.5 mA (4.5 to 9.5 us) the toggles are sparse and the
+sawtooth larger; at 4 mA (9.5 to 12.5 us) and 3 mA the toggles are dense.
 
 Every figure above comes from the schematic (transistors with estimated wire loads), with the
 logic co-simulated in Icarus through d_cosim. The logic's power is an OpenSTA estimate from the

@@ -121,3 +121,8 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: one toggle comes every 0.65 to 0.8 us at 0.5 mA, and the 3 us segment, less its first microsecond, held only one whole period of 1.34 us.
 - Fix: the 0.5 mA segment is 5 us long; with 4 us the last four toggles still held one period only.
+
+## Start-up peak of 0.893 V at slow, VIN 3.0 V, 0.5 mA
+
+- Cause: after the first start-up burst VOUT drifted down to 0.743 V, and the paced start-up made three toggles, about 50 mV each, before the window saw the first of them; VOUT peaked at 0.893 V at 2.03 us (signoff run of `.ci/run` at commit 595d51e, startup at slow). The moving mean stayed in band.
+- Fix: not made yet. The plan's aim of no overshoot is open on the pending list as startup_overshoot.
