@@ -143,6 +143,12 @@ module tb_plant;
   int  vin_only = -1;
   int  load_only = -1;
 
+  // A case runs unless +corner, +vin or +load names another; load -1 is a case without a load index
+  function automatic bit selected(int corner, int v, int l);
+    return (corner_only < 0 || corner == corner_only) && (vin_only < 0 || v == vin_only)
+           && (load_only < 0 || l < 0 || l == load_only);
+  endfunction
+
   // TRACE
   always @(posedge clk)
     if ($test$plusargs("trace") && calibrated)
@@ -432,25 +438,23 @@ module tb_plant;
       for (int corner = 0; corner < 3; corner++)
         for (int v = 0; v < 3; v++)
           for (int l = 0; l < 4; l++)
-            if ((corner_only < 0 || corner == corner_only) && (vin_only < 0 || v == vin_only)
-                && (load_only < 0 || l == load_only))
+            if (selected(corner, v, l))
               startup_case(corner, v, l);
     if (!$test$plusargs("noregulation"))
       for (int corner = 0; corner < 3; corner++)
         for (int v = 0; v < 3; v += 2)
           for (int l = 0; l < 2; l++)
-            if ((corner_only < 0 || corner == corner_only) && (vin_only < 0 || v == vin_only)
-                && (load_only < 0 || l == load_only))
+            if (selected(corner, v, l))
               regulation_case(corner, v, l);
     if (!$test$plusargs("nostep"))
       for (int corner = 0; corner < 3; corner++)
         for (int v = 0; v < 3; v++)
-          if ((corner_only < 0 || corner == corner_only) && (vin_only < 0 || v == vin_only))
+          if (selected(corner, v, -1))
             loadstep_case(corner, v);
     if (!$test$plusargs("nomargin"))
       for (int corner = 0; corner < 3; corner++)
         for (int v = 0; v < 3; v++)
-          if ((corner_only < 0 || corner == corner_only) && (vin_only < 0 || v == vin_only))
+          if (selected(corner, v, -1))
             margin_case(corner, v);
     if (!$test$plusargs("noring")) begin
       fast_ring_case();
