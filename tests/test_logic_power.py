@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -82,12 +83,12 @@ def test_garbled_vcd_fails(tmp_path, old, new, reason):
 
 def test_garbled_vcd_file_fails():
     with pytest.raises(LogicPowerError):
-        logic_power.estimate_mw(CASES / "garbled.vcd", 0.0, 1e-6)
+        logic_power.estimate_mw(CASES / "garbled.vcd", 0.0, 1e-6, "tt")
 
 
 def test_missing_vcd_fails(tmp_path):
     with pytest.raises(LogicPowerError, match="missing"):
-        logic_power.estimate_mw(tmp_path / "logic.vcd", 0.0, 1e-6)
+        logic_power.estimate_mw(tmp_path / "logic.vcd", 0.0, 1e-6, "tt")
 
 
 # REPORT
@@ -123,21 +124,68 @@ def test_unreadable_report_fails(old, new):
 
 # ESTIMATE
 def test_estimate_is_sane(logic_vcd):
-    running = logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6)
+    running = logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6, "tt")
     assert 0.01 < running < 1.0
-    assert logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6) == running
+    assert logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6, "tt") == running
 
     # held in reset, the ring is stopped and only the clock tree and flip-flops switch
-    assert logic_power.estimate_mw(logic_vcd, 0.0, 90e-9) < 0.9 * running
+    assert logic_power.estimate_mw(logic_vcd, 0.0, 90e-9, "tt") < 0.9 * running
 
 
 def test_missing_liberty_fails(logic_vcd, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(LogicPowerError, match="nokit"):
-        logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6)
+        logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6, "tt")
 
 
 def test_missing_sta_fails(logic_vcd, monkeypatch):
     monkeypatch.setattr(logic_power.shutil, "which", lambda name: None)
     with pytest.raises(LogicPowerError, match="PATH"):
-        logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6)
+        logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6, "tt")
+
+
+# CORNERS
+@pytest.mark.parametrize("process, name", [
+    ("ss", "slow_1p08V_125C"), ("tt", "typ_1p20V_25C"), ("ff", "fast_1p32V_m40C")])
+def test_liberty_follows_the_process(process, name):
+    assert name in logic_power.liberty(process).name
+
+
+def test_unknown_process_fails():
+    with pytest.raises(LogicPowerError, match="sf"):
+        logic_power.liberty("sf")
+
+
+def test_estimate_follows_the_liberty(logic_vcd):
+    slow = logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6, "ss")
+    fast = logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6, "ff")
+    assert fast > 1.1 * slow
+
+
+@pytest.mark.parametrize("process, vdd, temp, words", [
+    ("tt", 1.2, 27, None),
+    ("ff", 1.32, 125, ["125 C"]),
+    ("ss", 1.08, -40, ["-40 C"]),
+    ("ss", 1.2, 125, ["VDD 1.2 V"]),
+])
+def test_conditions_left_out(process, vdd, temp, words):
+    left = logic_power.conditions_left_out(process, vdd, temp)
+    if words is None:
+        assert left is None
+    else:
+        assert all(word in left for word in words)
+
+
+# NETLIST
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(LogicPowerError, match="missing"):
+        logic_power.netlist(tmp_path / "netlist.v")
+
+
+def test_netlist_older_than_rtl_fails(tmp_path):
+    stale = tmp_path / "netlist.v"
+    stale.write_text("module vieko_ctrl();\nendmodule\n")
+    rtl = logic_power.RTL.stat().st_mtime
+    os.utime(stale, (rtl - 10, rtl - 10))
+    with pytest.raises(LogicPowerError, match="older"):
+        logic_power.netlist(stale)

@@ -21,7 +21,8 @@ SEGMENTS = {f"ripple_seg{number}_mv": 20.0 for number in range(1, 5)}
 
 
 def run_post(bench, folder, vdd="1.2"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, SIGNOFF_PROCESS="tt",
+               SIGNOFF_TEMP="27")
     result = subprocess.run([sys.executable, "-m", "vieko.post", bench], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=300)
     figures = {}
@@ -91,15 +92,16 @@ def test_lightload_end_to_end(with_logic):
 def fixed_logic(monkeypatch):
     calls = []
 
-    def estimate(path, t0, t1):
-        calls.append((Path(path).name, t0, t1))
+    def estimate(path, t0, t1, process):
+        calls.append((Path(path).name, t0, t1, process))
         return 0.4
     monkeypatch.setattr(logic_power, "estimate_mw", estimate)
     return calls
 
 
 def main(bench, case, capsys):
-    code = post.main([bench, "--dir", str(CASES / case), "--vdd", "1.2"])
+    code = post.main([bench, "--dir", str(CASES / case), "--vdd", "1.2", "--process", "tt",
+                      "--temp", "27"])
     captured = capsys.readouterr()
     return code, dict(FIGURE.match(line).groups() for line in captured.out.splitlines()), captured.err
 
@@ -108,14 +110,14 @@ def test_efficiency_adds_logic_to_the_rail(fixed_logic, capsys):
     code, figures, _ = main("regulation", "regulation", capsys)
     assert code == 0
     assert float(figures["efficiency_pct"]) == pytest.approx(100 * 3.2 / (4.0 + 0.4 + 0.4), rel=1e-5)
-    assert fixed_logic == [("logic.vcd", pytest.approx(7.9e-6), pytest.approx(9.5e-6))]
+    assert fixed_logic == [("logic.vcd", pytest.approx(7.9e-6), pytest.approx(9.5e-6), "tt")]
 
 
 def test_light_load_adds_logic(fixed_logic, capsys):
     code, figures, _ = main("lightload", "lightload", capsys)
     assert code == 0
     assert float(figures["power_mw"]) == pytest.approx(0.129512 + 0.4, abs=1e-5)
-    assert fixed_logic == [("logic.vcd", pytest.approx(7.2e-6), pytest.approx(13.6e-6))]
+    assert fixed_logic == [("logic.vcd", pytest.approx(7.2e-6), pytest.approx(13.6e-6), "tt")]
 
 
 def test_failed_logic_estimate_fails(capsys):

@@ -1,18 +1,25 @@
-import hashlib
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "vieko_ctrl.sv"
 COSIM_TOP = ROOT / "rtl" / "vieko_cosim.sv"
-CACHE = ROOT / "build" / "logic_power"
+NETLIST = ROOT / "build" / "rtl" / "vieko_ctrl_netlist.v"
 CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-LIBERTY = f"{CELLS}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# Liberty nearest each process corner: (file, VDD in V, temperature in C)
+LIBERTIES = {
+    "ss": (f"{CELLS}/lib/sg13g2_stdcell_slow_1p08V_125C.lib", 1.08, 125.0),
+    "tt": (f"{CELLS}/lib/sg13g2_stdcell_typ_1p20V_25C.lib", 1.20, 25.0),
+    "ff": (f"{CELLS}/lib/sg13g2_stdcell_fast_1p32V_m40C.lib", 1.32, -40.0),
+}
+MAPPING = "tt"                  # cell names are the same in every corner's Liberty
 LEF = (f"{CELLS}/lef/sg13g2_tech.lef", f"{CELLS}/lef/sg13g2_stdcell.lef")
 TOP = "vieko_ctrl"
 CLOCK_PERIOD_NS = 20.0
@@ -59,8 +66,23 @@ def kit_file(relative):
     return path
 
 
-def liberty():
-    return kit_file(LIBERTY)
+def liberty(process):
+    if process not in LIBERTIES:
+        raise LogicPowerError(f"no standard-cell Liberty for process {process!r}; "
+                              f"known: {', '.join(sorted(LIBERTIES))}")
+    return kit_file(LIBERTIES[process][0])
+
+
+# What the Liberty leaves out against the run's own supply and temperature, or None
+def conditions_left_out(process, vdd, temp):
+    _, lib_vdd, lib_temp = LIBERTIES[process]
+    left = []
+    if abs(vdd - lib_vdd) > 1e-3:
+        left.append(f"VDD {vdd:g} V against the Liberty's {lib_vdd:g} V")
+    if abs(temp - lib_temp) > 2.0:
+        left.append(f"{temp:g} C against the Liberty's {lib_temp:g} C, so the cells' leakage "
+                    f"and energy at the run's temperature")
+    return "; ".join(left) or None
 
 
 def tool(*names):
@@ -84,21 +106,18 @@ def run(command, cwd, what, env=None):
 
 
 # SYNTHESIS
-def netlist():
+# make builds the netlist beside the co-simulation model; a post only reads it.
+def synthesise(path):
     if not RTL.is_file():
         raise LogicPowerError(f"{RTL} is missing")
-    library = liberty()
-    key = hashlib.sha256(RTL.read_bytes() + SYNTHESIS.encode() + str(library).encode()).hexdigest()
-    cached = CACHE / f"{TOP}_{key[:16]}.v"
-    if cached.is_file():
-        return cached
-
+    path = Path(path).resolve()
     yosys = tool("yosys")
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=CACHE) as work:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=path.parent) as work:
         work = Path(work)
         script = work / "synth.ys"
-        script.write_text(SYNTHESIS.format(rtl=RTL, top=TOP, liberty=library, netlist=work / "netlist.v"))
+        script.write_text(SYNTHESIS.format(rtl=RTL, top=TOP, liberty=liberty(MAPPING),
+                                           netlist=work / "netlist.v"))
 
         # abc hangs when TERM is unset and TMPDIR is long, as it is in CI
         env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
@@ -107,8 +126,19 @@ def netlist():
         written = work / "netlist.v"
         if not written.is_file() or f"module {TOP}(" not in written.read_text():
             raise LogicPowerError(f"yosys wrote no netlist of {TOP}")
-        os.replace(written, cached)
-    return cached
+        os.replace(written, path)
+    return path
+
+
+def netlist(path=NETLIST):
+    path = Path(path)
+    if not path.is_file():
+        raise LogicPowerError(f"{path} is missing; make rtl builds it")
+    if not RTL.is_file():
+        raise LogicPowerError(f"{RTL} is missing")
+    if path.stat().st_mtime < RTL.stat().st_mtime:
+        raise LogicPowerError(f"{path} is older than {RTL}; make rtl rebuilds it")
+    return path
 
 
 # VCD
@@ -289,14 +319,14 @@ def report_mw(output):
     return 1e3 * watts
 
 
-def estimate_mw(vcd_path, t0, t1):
+def estimate_mw(vcd_path, t0, t1, process):
     vcd_path = Path(vcd_path)
     if not vcd_path.is_file():
         raise LogicPowerError(f"{vcd_path} is missing")
     vcd = Vcd(vcd_path)
     scope = vcd.scope_of(instance_name())
     design = netlist()
-    library = liberty()
+    library = liberty(process)
     sta = tool("sta", "openroad")
 
     # OpenROAD reads a netlist only into a database, so it needs the cells' LEF first
@@ -313,3 +343,20 @@ def estimate_mw(vcd_path, t0, t1):
                                                   period=CLOCK_PERIOD_NS, scope=scope, vcd=window))
         output = run([sta, "-no_init", "-no_splash", "-exit", str(script)], work, "OpenSTA")
     return report_mw(output)
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        print("usage: python3 -m vieko.logic_power NETLIST", file=sys.stderr)
+        return 2
+    try:
+        synthesise(args[0])
+    except LogicPowerError as error:
+        print(f"logic_power: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
