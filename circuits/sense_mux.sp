@@ -41,10 +41,4 @@ XMoutn VRING OUTON OUTS VSS sg13_lv_nmos w={wtn} l=0.13u ng=1   $ as XMrefn, mat
 
 * DECOUPLING
 XMdecap VSS VRING VSS VSS sg13_lv_nmos w=10u l={ldec} ng=1      $ 1.2 pF at 0.8 V (ngspice ac, tt): a ring edge of about 5 fC moves VRING about 4 mV
-
-* WIRE LOADS
-XCvring VRING VSS cparasitic c=10f
-XCvref VREF VSS cparasitic c=5f
-XCnovdd NOVDD VSS cparasitic c=5f
-XCvout VOUT VSS cparasitic c=5f
 .ends sense_mux
