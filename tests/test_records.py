@@ -1,0 +1,94 @@
+import pytest
+
+from vieko import records
+from vieko.records import RecordError
+
+
+def make_run(root, bench, name, text, log="post.log"):
+    folder = root / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / log).write_text(text)
+    return folder
+
+
+# RUN FOLDERS
+@pytest.mark.parametrize("name, corner, params", [
+    ("tt", "tt", {}),
+    ("slow_cold_iload_0.004_vin_2.0", "slow_cold", {"iload": "0.004", "vin": "2.0"}),
+    ("slow_iload_0.004_vin_2.0", "slow", {"iload": "0.004", "vin": "2.0"}),
+    ("fast_hot_sample_3", "fast_hot", {"sample": "3"}),
+    ("fast_vin_3.0", "fast", {"vin": "3.0"}),
+])
+def test_point_names(name, corner, params):
+    assert records.split_point(name) == (corner, params)
+
+
+@pytest.mark.parametrize("name", ["typical", "tt_vin", "nokit_vin_2.0"])
+def test_unknown_point_name_fails(name):
+    with pytest.raises(RecordError):
+        records.split_point(name)
+
+
+# FIGURES
+def test_figures_from_post_and_print(tmp_path):
+    post = make_run(tmp_path, "regulation", "tt_vin_2.0", "vout_mean_v = 0.8\nregulation: note: x\n")
+    assert records.figures(post) == ({"vout_mean_v": 0.8}, [])
+    sensor = make_run(tmp_path, "sensor", "tt", "tran3.ring_uw = 1.5e+01\nconst.lsb_mv = 6.0\n", "run.log")
+    assert records.figures(sensor) == ({"ring_uw": 15.0, "lsb_mv": 6.0}, [])
+
+
+def test_failure_lines_are_kept(tmp_path):
+    folder = make_run(tmp_path, "startup", "tt", "t_inband_us = 3\nstartup: FAIL: READY never rose\n")
+    assert records.figures(folder)[1] == ["READY never rose"]
+
+
+def test_empty_log_fails(tmp_path):
+    with pytest.raises(RecordError, match="no figures"):
+        records.figures(make_run(tmp_path, "startup", "tt", "garbage\n"))
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        records.runs(tmp_path, "loadstep")
+
+
+# TABLES
+def test_corner_table_orders_corners_and_marks_missing(tmp_path):
+    make_run(tmp_path, "loadstep", "fast_vin_3.0", "droop_mv = 90\n")
+    make_run(tmp_path, "loadstep", "tt_vin_3.0", "droop_mv = 80\nsettle_us = 0.5\n")
+    table, misses = records.corner_table(tmp_path, "loadstep", ("droop_mv", "settle_us"))
+    assert table[0] == "| figure | tt vin 3.0 | fast vin 3.0 |"
+    assert table[2:] == ["| droop_mv | 80 | 90 |", "| settle_us | 0.5 | - |"]
+    assert misses == []
+
+
+def test_mismatch_statistics(tmp_path):
+    for index, value in enumerate((-1.0, 3.0, 1.0), 1):
+        make_run(tmp_path, "sensor", f"slow_sample_{index}", f"cal_error_mv = {value}\n", "run.log")
+    make_run(tmp_path, "sensor", "slow", "cal_error_mv = 9\n", "run.log")
+    row = records.mismatch_page(tmp_path, "test").splitlines()[-1]
+    assert row == "| slow | 3 | 1 | 2 | -1 | 3 | - | - |"
+
+
+def test_mismatch_sample_without_figure_fails(tmp_path):
+    make_run(tmp_path, "sensor", "tt_sample_1", "ring_mhz = 200\n", "run.log")
+    with pytest.raises(RecordError, match="cal_error_mv"):
+        records.mismatch_page(tmp_path, "test")
+
+
+# SPLICE
+def test_splice_replaces_only_the_marked_block(tmp_path):
+    page = tmp_path / "sensor.md"
+    page.write_text(f"# Sensor\n\n{records.BEGIN}\nold\n{records.END}\n\nafter\n")
+    table = tmp_path / "table.md"
+    table.write_text("| new |\n")
+    records.splice(page, table)
+    assert page.read_text() == f"# Sensor\n\n{records.BEGIN}\n| new |\n{records.END}\n\nafter\n"
+
+
+def test_splice_without_markers_fails(tmp_path):
+    page = tmp_path / "sensor.md"
+    page.write_text("# Sensor\n")
+    (tmp_path / "table.md").write_text("x\n")
+    with pytest.raises(RecordError, match="needs one"):
+        records.splice(page, tmp_path / "table.md")
