@@ -1,5 +1,6 @@
 * vout_decap
 .subckt vout_decap VOUT VSS
-* 82 copies of 1000 um x 10 um at 12.2 fF/um2 in tt give 10 nF at 0.8 V
-xcap VSS VOUT VSS VSS sg13_lv_nmos w=1000u l=10u ng=100 m=82  $ 10 um fingers keep each finger near 10 ohm at 50 MHz
+* pmos in inversion, gate on VSS: at 0.8 V it tunnels about a fifth of the nmos current
+* (ff, 125 C: 0.67 uA against 3.2 uA per 1000 um x 10 um) for the same 120 pF
+xcap VOUT VSS VOUT VOUT sg13_lv_pmos w=1000u l=10u ng=100 m=84  $ 84 x 120.4 pF (ngspice ac, tt) gives 10.1 nF at 0.8 V; 10 um fingers keep each near 10 ohm at 50 MHz
 .ends vout_decap

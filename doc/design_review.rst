@@ -165,3 +165,93 @@ Second reading
        so CN is held near VSS while S3 ramps in, from VOUT 0 V on.
      - own row startup_cn on the start-up bench at every corner, VIN 3.0 V included; the
        start-up measurement fails below -0.3 V
+
+Third reading
+-------------
+
+The converter as built was run at cases that no bench ran yet, and its new parts (the fifth
+corner, the drawn sensor core, the fitted model, the logic's flow and power) were read against
+the requirements. Findings 18 and 21 concern parts that are not built yet, and stand on the
+pending list with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At ff, 125 C and 1.32 V, VIN 2.0 V and 4 mA the efficiency was 54.7 %. The 10 nF nmos
+       decap alone leaked 263 µA there.
+     - high
+     - The corner fast_hot is added for the efficiency and the off-state level. The decap is
+       sg13_lv pmos in inversion, which tunnels about a fifth of the nmos current at the same
+       capacitance.
+     - row efficiency at fast_hot; ``make losses`` prints the gate drive, the stage's loss,
+       the decap's leakage and the idle currents at tt and fast_hot (``doc/losses.md``)
+   * - 14
+     - The logic's power estimate used the typical Liberty at every corner, about a fifth low
+       at 1.32 V.
+     - medium
+     - The estimate takes the Liberty nearest the run's process (slow 1.08 V 125 C for ss,
+       typical for tt, fast 1.32 V -40 C for ff), and each post notes the supply and
+       temperature that Liberty leaves out.
+     - ``test_liberty_follows_the_process``, ``test_estimate_follows_the_liberty``,
+       ``test_conditions_left_out``; logic_mw in every regulation and lightload run
+   * - 15
+     - The synthesised netlist for the estimate was cached under build/ by the first post
+       that needed it.
+     - medium
+     - ``make rtl`` synthesises it beside the co-simulation model. A post only reads it, and
+       fails when it is missing or older than the RTL.
+     - ``test_missing_netlist_fails``, ``test_netlist_older_than_rtl_fails``
+   * - 16
+     - VIN rising from 2.0 to 3.0 V in 1 µs at 4 mA lifted the 1.5 µs mean to 0.838 V at tt,
+       and a fall at slow dropped it to 0.765 V, because the integral holds the old packet
+       size's rate.
+     - medium
+     - A line-step bench in both directions, and own rows at the worst corner of each.
+     - own rows linestep_rise_high, linestep_rise_low (fast), linestep_fall_high,
+       linestep_fall_low (slow); ``make corners`` runs the other corners
+   * - 17
+     - ``make test`` on a fresh clone stopped with "No module named pytest", because only CI
+       put the virtual environment on PATH.
+     - medium
+     - make creates the environment and builds the logic and the sensor core itself.
+     - ``.ci/run`` calls ``make test`` without the environment on PATH
+   * - 18
+     - RING at 605 MHz, timed with the slow Liberty and a 5 % derate, misses setup by about
+       0.12 ns in the 5-bit Gray counter.
+     - high
+     - The ring-domain counters are to be as short as the count allows when the logic goes
+       through the flow.
+     - pending: flow_setup, with the flow
+   * - 19
+     - The logic's 0.2 mW budget cannot hold; the register set alone needs about 0.42 mW.
+     - high
+     - The budget is 0.5 mW at typical. A cheaper window changes the control law and is later
+       work.
+     - logic_mw in every regulation run; pending: logic_power_budget
+   * - 20
+     - With the fifth corner and the new parts, CI would take 105 to 110 minutes.
+     - high
+     - fast_hot runs only the efficiency and off-state rows. The own start-up rows name the
+       four corners of the locked startup row. The wall time is recorded with every landing.
+     - the closing note of each landing; pending: longest_run
+   * - 21
+     - The model's ring curve had no point below 0.78 V, so a line through the band reads a
+       negative frequency at 0.45 V.
+     - medium
+     - The sensor bench measures 0.45 V as well, and the model is to be fitted from 0.45 to
+       1.5 V.
+     - sensor prints ring_mhz_0v45 at every corner; pending: model
+   * - 22
+     - Dummy inverters at the ring's row ends, and the VRING decap drawn in the ring cell,
+       would add or move devices against the schematics.
+     - medium
+     - Each dummy has its gate, source and drain on one rail, so LVS drops it, and the decap
+       is drawn in sense_mux.
+     - lvs of both cells in ``signoff run signoff/sensor_core.toml``

@@ -126,3 +126,23 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: after the first start-up burst VOUT drifted down to 0.743 V, and the paced start-up made three toggles, about 50 mV each, before the window saw the first of them; VOUT peaked at 0.893 V at 2.03 us (signoff run of `.ci/run` at commit 595d51e, startup at slow). The moving mean stayed in band.
 - Fix: not made yet. The plan's aim of no overshoot is open on the pending list as startup_overshoot.
+
+## Efficiency below 55 % at ff, 125 C and 1.32 V
+
+- Cause: the 10 nF decap was sg13_lv nmos in inversion, whose gate tunnelling grows steeply with temperature and the fast process. It drew 263 uA at 0.8 V at fast_hot, which took the efficiency at VIN 2.0 V and 4 mA to 54.7 % in a regulation run at that corner.
+- Fix: the decap is sg13_lv pmos in inversion, gate on VSS, 84 copies of 1000 um x 10 um for 10.1 nF at 0.8 V. It leaks 12.7 uA at tt and 56 uA at fast_hot (losses bench), and the efficiency at fast_hot went to 56.8 % with the fast Liberty's logic estimate (`signoff sim signoff/vieko.toml regulation --corner fast_hot`, VIN 2.0 V, 4 mA, schematic).
+
+## Ring 25 % slower once drawn
+
+- Cause: the estimated wire loads of the ring (1 fF on each stage node, 3 fF on VRING) were about a third of the drawn wiring (1.9 to 3.5 fF on the stage nodes, 6.3 fF on VRING, 34.9 fF in all). The extracted ring ran at 151.5 MHz at tt and VRING 0.84 V against 202.6 MHz on the schematic, and one count grew from 6.74 to 8.46 mV.
+- Fix: see the entry on the ring's stage length below.
+
+## Drawn cells failed the kit's DRC deck
+
+- Cause: coordinates computed in floating point fell off the 5 nm grid; two vias of one net 0.06 um apart merged into one oversized via (V1.a); an n-well over 3 um tall grew a buried n-layer that met the ntap's own with a notch under 1 um (NBL.a); the ntap stood closer than 0.5 um of its buried layer to P+ diffusion (NBL.f, Magic only); the Metal1 tie of each dummy was drawn to the wrong side and left slivers (M1.b, M1.d).
+- Fix: every box, device and label snaps to the grid; the second via became a Metal1 bridge; each well stays under 3 um tall with its ntaps at the row ends; the ntap keeps 0.8 um to the pmos; the dummy ties were turned round.
+
+## Own wide-line check found no spacing at all
+
+- Cause: the first version of layout/kit_rules.py took the separation between a metal layer and its own wide part. KLayout reports nothing where the two inputs overlap, so every wide line read as clear. Its known-answer test (two Metal1 lines, 0.5 um wide, 0.2 um apart over 2 um) failed.
+- Fix: the script takes every space of the layer over the rule's run and keeps those with an edge on a wide part.
