@@ -12,9 +12,9 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
-.PHONY: all venv rtl plant test typ signoff clean
+.PHONY: all venv rtl plant test typ signoff layout pex corners mc crossings losses clean
 
-all: rtl
+all: rtl layout
 
 # PYTHON ENVIRONMENT
 # The benches' posts run python3, so the venv's bin goes first on PATH for every recipe below.
@@ -24,7 +24,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest matplotlib klayout
 	touch $@
 
 # LOGIC
@@ -44,21 +44,75 @@ plant: rtl
 	iverilog -g2012 -o build/rtl/tb_plant.vvp rtl/vieko_ctrl.sv model/vieko_plant.sv model/tb_plant.sv
 	vvp -n build/rtl/tb_plant.vvp
 
+# SENSOR CORE LAYOUT
+# klayout.db with the kit's PCells runs in the EDA Python, which has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+CORE := sense_mux ring
+GDS := $(CORE:%=build/gds/%.gds)
+
+layout: $(GDS)
+	for cell in $(CORE); do layout/drc.sh $$cell || exit 1; done
+	for cell in $(CORE); do $(KLAYOUT_PYTHON) layout/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; done
+	for cell in $(CORE); do $(KLAYOUT_PYTHON) layout/png.py $$cell || exit 1; done
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) $<
+
+# Capacitance-only extraction of both cells, then the typical run on them
+pex: rtl venv $(GDS)
+	$(SIGNOFF) extract signoff/sensor_core.toml $(CORE)
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at vin=2.4 --at iload=0.003 --out build/pex
+
 # TESTS
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE CONVERTER AT TYPICAL
 # LOAD takes SPICE suffixes (3m is 3 mA)
-typ: rtl venv
+typ: rtl venv $(GDS)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at vin=$(VIN) \
 	  --at iload=$$($(PYTHON) -c "import sys; from vieko.units import spice_number; print(spice_number(sys.argv[1]))" $(LOAD)) \
 	  --out build/typ
 	$(PYTHON) -m vieko.plot $$(ls -d build/typ/spec/typ/*/ | head -1)wave.txt build/typ/typ.png
 
 # SIGN-OFF
-signoff: rtl venv
+signoff: rtl venv layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/sensor_core.toml
+
+# RECORDED SWEEPS
+# Each writes its table into doc/ with the commit that made it; failures stay in the table.
+# make corners completes the points of the last sign-off run (four corners, both VIN ends for
+# the converter's benches) with fast_hot at both VIN ends, the power-up at VIN 2.0 V, and the
+# line steps at every corner and both loads, then tables them all.
+SIGNOFF_RUN ?= build/signoff/vieko
+corners: rtl venv $(GDS)
+	test -f $(SIGNOFF_RUN)/report.json || { echo "corners: no sign-off run in $(SIGNOFF_RUN); make signoff first" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) regulation startup loadstep --corner fast_hot --at vin=2.0,3.0 \
+	  -j $(JOBS) --out build/corners/fast_hot || true
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt,slow,slow_cold,fast,fast_hot --at vin=2.0 \
+	  -j $(JOBS) --out build/corners/powerup || true
+	$(SIGNOFF) sim $(CONFIG) linestep --corner tt,slow,slow_cold,fast,fast_hot --at iload=0.0005,0.004 \
+	  --at vin_dir=-1,1 -j $(JOBS) --out build/corners/linestep || true
+	$(PYTHON) -m vieko.records corners $(SIGNOFF_RUN) build/corners/fast_hot build/corners/powerup \
+	  build/corners/linestep --bench regulation --bench startup --bench loadstep --bench powerup \
+	  --bench linestep --command "signoff run and make corners" > doc/corners.md
+
+mc: rtl venv $(GDS)
+	$(SIGNOFF) sim signoff/sensor_core.toml sensor --samples 30 -j $(JOBS) --out build/mc || true
+	$(PYTHON) -m vieko.records mc build/mc --command "make mc" > build/mc/mismatch.md
+	$(PYTHON) -m vieko.records splice doc/sensor.md build/mc/mismatch.md
+
+losses: rtl venv $(GDS)
+	$(SIGNOFF) sim $(CONFIG) losses --corner tt,fast_hot --at vin=2.0 -j $(JOBS) --out build/losses
+	$(PYTHON) -m vieko.records corners build/losses --bench losses --command "make losses" \
+	  --title "Losses by block" > doc/losses.md
+
+crossings: rtl venv $(GDS)
+	$(SIGNOFF) sim benches/crossings.toml sensor regulation startup -j $(JOBS) --out build/crossings || true
+	$(PYTHON) -m vieko.records corners build/crossings --bench sensor --bench regulation --bench startup \
+	  --command "make crossings" --title "Crossings" > doc/crossings.md
 
 clean:
 	rm -rf build

@@ -92,3 +92,13 @@ def test_splice_without_markers_fails(tmp_path):
     (tmp_path / "table.md").write_text("x\n")
     with pytest.raises(RecordError, match="needs one"):
         records.splice(page, tmp_path / "table.md")
+
+
+def test_runs_merge_folders_and_later_ones_win(tmp_path):
+    make_run(tmp_path / "signoff", "powerup", "tt_vin_3.0", "vout_max_mv = 50\n")
+    make_run(tmp_path / "signoff", "powerup", "fast_vin_3.0", "vout_max_mv = 60\n")
+    make_run(tmp_path / "extra", "powerup", "fast_vin_3.0", "vout_max_mv = 61\n")
+    make_run(tmp_path / "extra", "powerup", "fast_vin_2.0", "vout_max_mv = 40\n")
+    points = records.runs([tmp_path / "signoff", tmp_path / "extra", tmp_path / "none"], "powerup")
+    found = {(corner, params["vin"]): figures["vout_max_mv"] for corner, params, figures, _ in points}
+    assert found == {("tt", "3.0"): 50, ("fast", "3.0"): 61, ("fast", "2.0"): 40}

@@ -89,23 +89,34 @@ met or not built yet is listed in `signoff/pending`, with the best figure and th
 
 ## Set-up
 
+A fresh clone needs nothing typed beyond the two commands below. make creates its own Python
+environment in `build/venv` (numpy, pytest, matplotlib and klayout from PyPI), compiles the logic
+for co-simulation, synthesises it for the power estimate, and draws the sensor core, as each
+target needs them.
+
 ```
-python3 -m venv build/venv && build/venv/bin/pip install numpy pytest matplotlib
-make rtl
+make test
+make typ VIN=2.4 LOAD=3m
 ```
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang,
-OpenSTA (`sta`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and
-matplotlib, and `signoff`, the project's sign-off tool.
+OpenSTA (`sta`), Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2
+PDK under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off tool.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make test` | the measurement package's tests (the test command of this project) |
-| `make typ VIN=2.4 LOAD=3m` | the whole converter at typical: enable, calibration, start-up at LOAD, then 0.5 mA, 4 mA and LOAD; prints its figures and writes `build/typ/typ.png` (needs matplotlib, so the venv's python first on PATH) |
+| `make typ VIN=2.4 LOAD=3m` | the whole converter at typical, with the extracted sensor core: enable, calibration, start-up at LOAD, then 0.5 mA, 4 mA and LOAD; prints its figures and writes `build/typ/typ.png` |
+| `make layout` | draws sense_mux and ring into `build/gds`, runs Magic's DRC and the own check of LU.b and the wide-line spacing on each, and writes `doc/*_layout.png` |
+| `make pex` | extracts both cells (capacitance only) and runs the typical run on them |
+| `make corners` | the transistor benches at the five corners at VIN 2.0 and 3.0 V; writes `doc/corners.md` |
+| `make mc` | the sensor core's fixed-seed mismatch, 30 samples at tt, slow and fast; writes its table into `doc/sensor.md` |
+| `make crossings` | passives of the other side at slow and fast, and slow at VIN 3.0 V; writes `doc/crossings.md` |
+| `make losses` | where the power goes, block by block, at tt and fast_hot |
 | `make plant` | the logic with the real-number plant at slow, tt and fast, VIN 2.0 to 3.0 V |
-| `make signoff` | `signoff run signoff/vieko.toml`, every bench at every corner |
+| `make signoff` | `signoff run` on `signoff/vieko.toml` and `signoff/sensor_core.toml` |
 
 `signoff run signoff/vieko.toml` runs every bench at the corners of the specification and holds
 each figure to its limit. Its last line is the verdict. Only SIGNOFF PASS is signed off.
