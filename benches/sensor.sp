@@ -57,8 +57,8 @@ let cb = 0
 let vx = 0
 let mvx = 0
 
-* Count from VREF at tt without mismatch (signoff sim, sensor, corner tt), typed in as the fixed code
-let fixed_count = 58.85
+* Count from VREF at tt without mismatch on the extracted core (signoff sim, sensor, corner tt), typed in as the fixed code
+let fixed_count = 56.05
 
 * CALIBRATION FROM VREF
 alterparam selref = 1

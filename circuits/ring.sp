@@ -1,4 +1,4 @@
-.subckt ring VDD VSS VRING EN RING wp=0.3u wn=0.15u lr=0.85u wls=0.15u lls=0.5u
+.subckt ring VDD VSS VRING EN RING wp=1u wn=0.15u lr=0.68u wls=0.15u lls=0.5u
 
 * ENABLE INTO VRING DOMAIN
 XMeninvp ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1        $ small, drives two gates
@@ -10,9 +10,13 @@ XMenlat ENR ENRB VRING VRING sg13_lv_pmos w=0.15u l=0.5u ng=1   $ weak keeper, l
 
 * RING
 * Disabled, the first stage holds N1 low, so N3 and TAP rest low and the shifter draws no current.
-XMhead H1 ENRB VRING VRING sg13_lv_pmos w=1u l=0.5u ng=1        $ wide, adds little to the stage delay
-XMp1 N1 N3 H1 VRING sg13_lv_pmos w={wp} l={lr} ng=1             $ ring pull-up, long for a slow stage
-XMn1 N1 N3 VSS VSS sg13_lv_nmos w={wn} l={lr} ng=1              $ ring pull-down, long for a slow stage
+* The stage length is set on the extracted cell, whose wiring is about three times the old estimate:
+* 178 MHz at VRING 0.80 V and tt, or 57 counts from VREF. The wide pmos flattens f(VRING) above 1 V,
+* which keeps the fast ring under 600 MHz at 1.5 V for the 4-bit Gray counter and the slow ring
+* within reach of the level shifter.
+XMhead H1 ENRB VRING VRING sg13_lv_pmos w=1u l=0.5u ng=1        $ shorter than XMp1, keeps stage 1 near the others
+XMp1 N1 N3 H1 VRING sg13_lv_pmos w={wp} l={lr} ng=1             $ wide pull-up, flattens f(VRING)
+XMn1 N1 N3 VSS VSS sg13_lv_nmos w={wn} l={lr} ng=1              $ minimum width, length sets the tt count
 XMhold N1 ENRB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1        $ holds N1 low when disabled
 XMp2 N2 N1 VRING VRING sg13_lv_pmos w={wp} l={lr} ng=1          $ as XMp1
 XMn2 N2 N1 VSS VSS sg13_lv_nmos w={wn} l={lr} ng=1              $ as XMn1
@@ -22,9 +26,9 @@ XMn3 N3 N2 VSS VSS sg13_lv_nmos w={wn} l={lr} ng=1              $ as XMn1
 * TAP
 * The tap and the head switch are 0.5 um long, because the kit's 0.13 um devices have a higher
 * threshold and stall the tap at VRING 0.45 V.
-XMtap1p TAPB N3 VRING VRING sg13_lv_pmos w=0.3u l=0.5u ng=1     $ small load on N3, sharpens the edge
+XMtap1p TAPB N3 VRING VRING sg13_lv_pmos w=0.45u l=0.5u ng=1    $ raises TAPB within N3's low phase at ss, cold and 0.45 V
 XMtap1n TAPB N3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1        $ minimum width
-XMtap2p TAP TAPB VRING VRING sg13_lv_pmos w=0.6u l=0.5u ng=1    $ drives the shifter input
+XMtap2p TAP TAPB VRING VRING sg13_lv_pmos w=1u l=0.5u ng=1      $ brings TAP up to VRING within N3's high phase
 XMtap2n TAP TAPB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1        $ drives the shifter input
 
 * LEVEL SHIFTER TO VDD
@@ -42,12 +46,4 @@ XMbuf1n LSI LS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1         $ small first st
 XMbuf2p RING LSI VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1       $ drives one inv_1 and the wire
 XMbuf2n RING LSI VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1       $ drives one inv_1 and the wire
 
-* WIRE LOADS
-XCn1 N1 VSS cparasitic c=1f
-XCn2 N2 VSS cparasitic c=1f
-XCn3 N3 VSS cparasitic c=1f
-XCvring VRING VSS cparasitic c=3f
-XCtap TAP VSS cparasitic c=1f
-XCtapb TAPB VSS cparasitic c=1f
-XCring RING VSS cparasitic c=3f
 .ends ring
