@@ -12,11 +12,11 @@ The sensor core turns a voltage into a frequency that the logic can count. A thr
 
 ## Ring
 
-The ring has three stages of 0.3/0.85 um pmos and 0.15/0.85 um nmos. The long devices keep the ring slow, so the simulator's time step stays large and the count stays below 40 edges per clock cycle at VRING 1.5 V. The length of 0.85 um sets the ring to 184 MHz at tt and VRING 0.80 V, close to the 183 MHz of the latch-shifter ring it replaces, so the logic's thresholds still hold.
+The ring has three stages of 1/0.68 um pmos and 0.15/0.68 um nmos. The stage length was set on the extracted cell, whose wiring is about three times the estimate that the schematic carried before the cell was drawn (34.9 fF in all, 3.7 fF on N3, 6.3 fF on VRING). With the first 0.3/0.85 um stages the drawn ring ran 25 % slower than the schematic. Shortening the stages alone restored the tt count but took the fast ring to 690 MHz at VRING 1.5 V, beyond what the mirror shifter follows at VDD 1.08 V. The wide pmos flattens f(VRING) above 1 V, so the ring stays under 600 MHz at 1.5 V, fast, where the logic's 4-bit Gray counter runs out.
 
 The first stage has a head switch in its pull-up and a hold nmos on N1. When EN is low the head switch opens and N1 is held low, so N3 and TAP rest low. The ring then draws no current from VRING or VDD other than leakage, and RING is low, as the counter expects.
 
-Every device in the VRING domain that must switch at 0.45 V is 0.5 um long or longer. The kit's short devices have a markedly higher threshold than long ones. At ss, -40 C and 0.45 V of gate drive, a 0.3 um wide nmos conducts 11 nA at 0.13 um length and 650 nA at 0.5 um, and a pmos 8 nA and 46 nA. With 0.13 um tap inverters the tap stopped at about 0.25 V at VRING 0.45 V, even at tt, and RING did not toggle.
+Every device in the VRING domain that must switch at 0.45 V is 0.5 um long or longer. The kit's short devices have a markedly higher threshold than long ones. At ss, -40 C and 0.45 V of gate drive, a 0.3 um wide nmos conducts 11 nA at 0.13 um length and 650 nA at 0.5 um, and a pmos 8 nA and 46 nA. The tap's pmos are the weak side at ss and cold, so XMtap1p is 0.45 um and XMtap2p 1 um wide. With the drawn wiring and 0.3 and 0.6 um, TAPB rose too slowly within N3's low phase at VRING 0.45 V, slow_cold, and RING stopped.
 
 ## Level shifter
 
@@ -35,34 +35,47 @@ The mux is two transmission gates with break-before-make control and 10 um by 10
 
 ## Results
 
-The figures below are from the sensor testbench on the schematic with estimated wire loads, one run per corner (`signoff sim signoff/vieko.toml sensor --corner CORNER -j 1 --samples 0`). The mismatch figures are from the same bench at tt with the 10 fixed-seed samples of the locked rows.
+The figures below are from the sensor testbench on the extracted sense_mux and ring, one run per corner without mismatch (`signoff sim signoff/vieko.toml sensor --corner tt,slow,slow_cold,fast,fast_hot --samples 0`, on the circuits of commit 2d1593a before the fixed code was retyped, so fixed_code_error_mv is left out here).
 
-| Figure | tt | slow | slow_cold | fast | Limit |
-|---|---|---|---|---|---|
-| ring at VRING 0.45 V (MHz) | 35.8 | 31.4 | 7.03 | 58.3 | |
-| ring at VRING 0.80 V (MHz) | 184.1 | 133.1 | 159.4 | 259.4 | |
-| ring at VRING 0.84 V, ring_mhz (MHz) | 202.6 | 145.8 | 182.0 | 283.3 | 400 at fast |
-| ring at VRING 1.5 V (MHz) | 465.0 | 333.8 | 513.8 | 605.4 | |
-| frequency monotonic from 0.45 to 1.5 V | yes | yes | yes | yes | |
-| count from VREF per window | 58.9 | 42.4 | 50.6 | 83.3 | |
-| one count, lsb_mv (mV) | 6.74 | 9.85 | 5.54 | 5.20 | 15 at slow and slow_cold |
-| calibrated error, cal_error_mv (mV) | -0.40 | -0.28 | -0.31 | -0.61 | |
-| ring current from VREF (uA) | 4.07 | 2.82 | 3.11 | 6.21 | 30 |
-| ring power from VDD and VREF (uW) | 11.9 | 6.68 | 7.86 | 20.7 | |
-| ring VDD current, disabled (nA) | 0.18 | 1.05 | 0.004 | 0.22 | |
+| Figure | tt | slow | slow_cold | fast | fast_hot | Limit |
+|---|---|---|---|---|---|---|
+| ring at VRING 0.45 V (MHz) | 34.1 | 28.8 | 6.43 | 53.5 | 82.4 | |
+| ring at VRING 0.80 V (MHz) | 175.5 | 125.3 | 140.1 | 249.3 | 198.1 | |
+| ring at VRING 0.84 V, ring_mhz (MHz) | 193.9 | 137.8 | 161.5 | 273.4 | 211.2 | 400 at fast |
+| ring at VRING 1.5 V (MHz) | 446.9 | 318.9 | 464.8 | 588.5 | 393.8 | |
+| frequency monotonic from 0.45 to 1.5 V | yes | yes | yes | yes | yes | |
+| count from VREF per window | 56.1 | 39.9 | 44.4 | 79.9 | 63.5 | |
+| one count, lsb_mv (mV) | 6.78 | 10.06 | 5.86 | 5.16 | 9.52 | 15 at slow and slow_cold |
+| calibrated error, cal_error_mv (mV) | -0.77 | -0.54 | -0.57 | -1.13 | -1.00 | |
+| ring current from VREF (uA) | 7.75 | 5.46 | 5.82 | 11.4 | 10.0 | 30 |
+| ring power from VDD and VREF (uW) | 15.7 | 9.34 | 10.6 | 27.1 | 24.9 | |
+| ring VDD current, disabled (nA) | 0.17 | 1.05 | 0.004 | 0.21 | 59.1 | |
 
-| Mismatch at tt, 10 samples | Range | Limit |
-|---|---|---|
-| calibrated error, cal_error_mv | -0.74 to 0.25 mV | -5 to 5 mV |
-| error with the fixed typical code, fixed_code_error_mv | -6.0 to 6.2 mV | reported only |
-| ring at VRING 0.84 V | 199.4 to 205.3 MHz | |
+The calibrated error is about -0.8 mV at tt, and it is systematic. The ring draws about 8 uA from VREF through the 100 ohm source, so VRING sits that much below the VREF that the bench sets. The fixed typical code is the tt count from VREF on the extracted core without mismatch (56.05), typed into the testbench. At the other corners it gives errors of tens of millivolts to nearly 200 mV, which is what calibration removes.
 
-The calibrated error is about -0.4 mV at tt, and it is systematic. The ring draws about 4 uA from VREF through the 100 ohm source, so VRING sits 0.4 mV below the VREF that the bench sets. The fixed typical code is the tt count from VREF without mismatch (58.85), typed into the testbench. It gives errors of tens of millivolts to over 100 mV at the other corners, which is what calibration removes.
+### Mismatch
 
-The ring power stays within the 30 uW budget at every corner. Fast is the closest, with 20.7 uW, of which about 16 uW is drawn from VDD by the shifter and the buffer.
+`make mc` runs the sensor core's fixed-seed mismatch, 30 samples at each of tt, slow and fast, on the extracted cells, and writes the table below. The specification's row holds the calibrated error within -5 to 5 mV.
 
-## Runs outside signoff
+<!-- generated by python3 -m vieko.records mc: begin -->
+Not run yet on this tree.
+<!-- generated by python3 -m vieko.records mc: end -->
 
-The fast process at 125 C and 1.08 V was run once with a small deck of our own around the same two blocks. The ring ran at 83 MHz at VRING 0.45 V, 198 MHz at 0.80 V and 386 MHz at 1.5 V, and drew 54 nA from VDD while disabled.
+## Layout
 
-The whole-converter benches were not rerun with this ring. Its ports and its disabled state (RING low) are unchanged, and its frequency at tt and VRING 0.80 V moved from 183.2 MHz to 184.1 MHz (58.6 to 58.9 counts per window) with the present sense mux.
+Both cells are drawn by short klayout.db scripts (layout/sense_mux.py and layout/ring.py) that place the kit's PCells and draw the wires, vias, wells, guard rings and labels by coordinates. `make layout` writes build/gds, runs Magic's full DRC on a flattened copy of each cell and our own check of the latch-up tie distance and the wide-line spacing, and draws the pictures below.
+
+| Cell | Size | Wiring (extracted) | Devices matched by LVS |
+|---|---|---|---|
+| sense_mux | 24.4 um x 34.6 um | 56.1 fF | 29, 6 ports |
+| ring | 39.7 um x 9.4 um | 34.9 fF | 27, 5 ports |
+
+- The mux's transmission-gate pmos share the VDD well in the order dummy, ref, out, out, ref, dummy, centred under the VRING wire, and the substrate nmos are interleaved the same way. Every finger has its source on the same side, and the VREF and VOUT paths and their pin wires are mirror images about the VRING axis.
+- The mux has three wells (VDD, VREF and VOUT) and the ring two (VRING and VDD), each with its own ntap. Each pmos bulk is tied as in the schematic.
+- The VRING decap is drawn in sense_mux at its VRING edge.
+- The three ring stages sit in one row between shorted dummies, which LVS drops. The N3 feedback runs on a channel track beside the row.
+- A ptap guard ring on VSS surrounds each cell. Every N+ area lies within 11 um of a substrate tie in sense_mux and within 1.75 um in ring (layout/kit_rules.py), against the kit's 20 um.
+
+![sense_mux](sense_mux_layout.png)
+
+![ring](ring_layout.png)
