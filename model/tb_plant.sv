@@ -302,6 +302,42 @@ module tb_plant;
              100.0 * share, 100.0 * command, fail ? "FAIL" : "pass");
   endtask
 
+  // LINE STEP
+  // As the transistor bench: VOUT precharged to 0.8 V, the load switched on with PWR_EN,
+  // and VIN ramped between 2.0 and 3.0 V over 1 us from 3.9 us after EN. The centred
+  // 1.5 us mean after the step is the trailing mean from 0.75 us after it.
+  localparam real LINE_STEP_NS = 3900.0, LINE_RAMP_NS = 1000.0, LINE_AFTER_NS = 3000.0;
+  real line_loads [2] = '{0.5e-3, 4.0e-3};
+
+  task automatic linestep_case(input int corner, input int direction, input int l);
+    real vin_from, vin_to, mean_max, mean_min;
+    logic fail;
+    vin_from = direction > 0 ? 2.0 : 3.0;
+    vin_to = direction > 0 ? 3.0 : 2.0;
+    start(corner, vin_from, 0.0, 0.8);
+    @(posedge pwr_en);
+    plant.iload = line_loads[l];
+    #(t_en + LINE_STEP_NS - $realtime);
+    vout_max = -1.0;
+    vout_min = 10.0;
+    mean_max = -1.0;
+    mean_min = 10.0;
+    for (int n = 1; n <= $rtoi(LINE_RAMP_NS + LINE_AFTER_NS); n++) begin
+      #1;
+      if (n <= LINE_RAMP_NS)
+        plant.vin = vin_from + (vin_to - vin_from) * n / LINE_RAMP_NS;
+      if (n >= 750) begin
+        if (trailing > mean_max) mean_max = trailing;
+        if (trailing < mean_min) mean_min = trailing;
+      end
+    end
+    fail = mean_max > BAND_HI || mean_min < BAND_LO || !inband;
+    if (fail) failures++;
+    $display("linestep %-4s VIN %.1f to %.1f V %3.1f mA: mean %.3f to %.3f V  VOUT %.3f to %.3f V  end %.3f V  %s",
+             corner_name(corner), vin_from, vin_to, line_loads[l] * 1e3, mean_min, mean_max, vout_min,
+             vout_max, trailing, fail ? "FAIL" : "pass");
+  endtask
+
   // PHASE MARGIN
   // A sine of MARGIN_AMPLITUDE_Q quarter counts is added to the stored threshold at 2 mA
   // and the loop gain is taken as the ratio of the fed-back window to the error that the
@@ -451,6 +487,13 @@ module tb_plant;
         for (int v = 0; v < 3; v++)
           if (selected(corner, v, -1))
             loadstep_case(corner, v);
+    // +load names 0.5 mA as 1 and 4 mA as 3, as in the start-up sweep
+    if (!$test$plusargs("noline"))
+      for (int corner = 0; corner < 3; corner++)
+        for (int direction = 1; direction >= -1; direction -= 2)
+          for (int l = 1; l >= 0; l--)
+            if (selected(corner, -1, 2 * l + 1))
+              linestep_case(corner, direction, l);
     if (!$test$plusargs("nomargin"))
       for (int corner = 0; corner < 3; corner++)
         for (int v = 0; v < 3; v++)

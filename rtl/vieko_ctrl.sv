@@ -5,6 +5,7 @@ module vieko_ctrl #(
   parameter int KI_OUT = 12,    // integral gain outside the band
   parameter int KI_FAR = 48,    // integral gain from four counts low
   parameter int UNWIND = 256,   // integral taken off per cycle of a toggle held high
+  parameter int UNWIND_FAR = 1024,  // the same from four counts high
   parameter int FAR_Q = 64,     // start-up error above which the count may rise fast
   parameter int FULL_Q = 128,   // start-up error above which every cycle may toggle
   parameter int RISE_FAR = 4,   // counts of rise allowed per window while far
@@ -270,13 +271,16 @@ module vieko_ctrl #(
   // A toggle that the accumulator asks for but the high count withholds means the integral
   // commands more than the stage is given, so it is unwound. Without this the integral
   // kept the rate it reached in the dip after a 0 to 4 mA step, and the high count
-  // regulated alone in a slow limit cycle of 50 to 67 mV.
+  // regulated alone in a slow limit cycle of 50 to 67 mV. From four counts high the unwind
+  // is four times faster, because a packet grown 3.5 times by VIN rising from 2.0 to 3.0 V
+  // otherwise kept the 1.5 us mean near 0.84 V for about two microseconds. The same rate
+  // from two counts high cut the 2 mA phase margin at VIN 2.5 V to 43 degrees.
   always_comb begin
     integral_next = $signed({4'b0000, integral});
     if (!approached)
       integral_next = approach ? integral_seed : '0;
     else if (overflow && high)
-      integral_next = integral_next - 20'(UNWIND);
+      integral_next = integral_next - (error_q < -12'sd16 ? 20'(UNWIND_FAR) : 20'(UNWIND));
     else if (!at_limit)
       integral_next = integral_next + 20'(integral_error) * $signed({13'd0, integral_gain});
   end

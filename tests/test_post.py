@@ -18,6 +18,9 @@ STRESS = {"cn_min_v": -0.12, "hv_max_v": 2.52, "lv_max_v": 1.21, "cpu_s": 12.25}
 STARTUP = {"t_inband_us": 1.925, "vout_peak_v": 0.83, "ready_us": 2.40005, "cn_min_v": -0.2,
            "hv_max_v": 2.6, "lv_max_v": 1.21, "cpu_s": 12.25}
 SEGMENTS = {f"ripple_seg{number}_mv": 20.0 for number in range(1, 5)}
+LINESTEP = {"step_us": 4.1, "mean_before_v": 0.8, "mean_max_v": 0.848, "mean_min_v": 0.7775,
+            "mean_end_v": 0.8, "vout_max_v": 0.92, "vout_min_v": 0.755, "settle_us": 1.75,
+            "cn_min_v": -0.12, "lv_max_v": 1.21, "cpu_s": 12.25}
 
 
 def run_post(bench, folder, vdd="1.2"):
@@ -60,6 +63,8 @@ def with_logic(tmp_path, logic_vcd):
                             "cpu_s": 12.25}),
     ("powerup_then_regulating", "powerup", {"vout_max_mv": 30.0, "cn_min_v": 0.0, "hv_max_v": 2.4,
                                             "lv_max_v": 1.2, "cpu_s": 12.25}),
+    ("linestep", "linestep", {"vin_start_v": 2.0, "vin_end_v": 3.0, **LINESTEP, "hv_max_v": 3.0}),
+    ("linestep_falling", "linestep", {"vin_start_v": 3.0, "vin_end_v": 2.0, **LINESTEP, "hv_max_v": 3.12}),
 ])
 def test_bench_figures(case, bench, expected):
     code, figures, stderr = run_post(bench, CASES / case)
@@ -137,6 +142,9 @@ def test_failed_logic_estimate_fails(capsys):
     ("regulation_drift", "regulation", "window halves differ by 8.00 mV"),
     ("regulation_garbled", "regulation", "not a number"),
     ("powerup_no_cpu", "powerup", "no 'Total analysis time' line"),
+    ("linestep_flat_vin", "linestep", "no line step"),
+    ("linestep_never_settles", "linestep", "moving mean ends at 0.8800 V"),
+    ("linestep_garbled", "linestep", "not a number"),
 ])
 def test_bench_fails(case, bench, reason):
     code, figures, stderr = run_post(bench, CASES / case)

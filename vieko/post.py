@@ -14,6 +14,7 @@ CPU_LINE = re.compile(r"^Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.MU
 STRESS = ("vout", "vin", "vdd", "cp", "cn", "vring")
 LOAD_ON_SPAN = 0.1e-6           # s, a load edge this close after PWR_EN is the load switching on
 REGULATION_PERIODS = 2          # whole toggle periods in the regulation window, one a half
+LINE_STEP_MIN = 0.2             # V, smallest VIN change taken for a line step
 
 
 class BenchError(Exception):
@@ -21,10 +22,13 @@ class BenchError(Exception):
 
 
 class Run:
-    def __init__(self, bench, directory, vdd):
+    def __init__(self, bench, directory, vdd, process=None, temp=None):
         self.bench = bench
         self.directory = Path(directory)
+        self.vdd = vdd
         self.threshold = 0.5 * vdd
+        self.process = process
+        self.temp = temp
         self.failures = []
 
     def put(self, name, value):
@@ -43,15 +47,23 @@ class Run:
         return measure.toggle_times(wave["time"], wave["phase"], self.threshold)
 
     def logic_mw(self, t0, t1):
+        if self.process is None or self.temp is None:
+            raise BenchError("the logic power estimate needs the run's process and temperature "
+                             "(--process and --temp, or SIGNOFF_PROCESS and SIGNOFF_TEMP)")
         vcd = self.directory / "logic.vcd"
         try:
-            estimate = float(logic_power.estimate_mw(vcd, t0, t1))
+            estimate = float(logic_power.estimate_mw(vcd, t0, t1, self.process))
+            left_out = logic_power.conditions_left_out(self.process, self.vdd, self.temp)
         except Exception as error:
             raise BenchError(f"logic power estimate failed: {error}") from error
         if not (math.isfinite(estimate) and estimate > 0):
             raise BenchError(f"logic power estimate is {estimate} mW")
+        library = Path(logic_power.LIBERTIES[self.process][0]).name
         print(f"{self.bench}: note: logic_mw is an OpenSTA estimate from the synthesised logic "
-              f"and this run's switching activity, added to the 1.2 V rail", file=sys.stderr)
+              f"and this run's switching activity with {library}, added to the 1.2 V rail",
+              file=sys.stderr)
+        if left_out:
+            print(f"{self.bench}: note: logic_mw leaves out {left_out}", file=sys.stderr)
         return estimate
 
 
@@ -225,6 +237,40 @@ def powerup(run, wave):
     run.put("vout_max_mv", 1e3 * vout[t <= end].max())
 
 
+# The step starts where VIN leaves its first level by a tenth of the swing, the last such
+# crossing before the mid-level one, so package ringing before the ramp is not taken for it.
+def linestep(run, wave):
+    t, vout, vin = wave["time"], wave["vout"], wave["vin"]
+
+    first, last = vin[0], vin[-1]
+    if abs(last - first) < LINE_STEP_MIN:
+        raise MeasureError(f"VIN moves {last - first:.3f} V, no line step")
+    sign = 1 if last > first else -1
+    middle = measure.crossings(t, vin, 0.5 * (first + last))
+    middle = middle[0][middle[1] == sign]
+    if middle.size == 0:
+        raise MeasureError("VIN never crosses its mid-level")
+    times, direction = measure.crossings(t, vin, first + 0.1 * (last - first))
+    starts = times[(direction == sign) & (times <= middle[0])]
+    t_step = starts[-1]
+
+    times, means = measure.moving_mean(t, vout)
+    after = times >= t_step
+    if not after.any():
+        raise MeasureError(f"no moving mean after the step at {t_step:e} s")
+    run.put("vin_start_v", first)
+    run.put("vin_end_v", last)
+    run.put("step_us", 1e6 * t_step)
+    run.put("mean_before_v", measure.mean(t, vout, t_step - measure.MEAN_SPAN, t_step))
+    run.put("mean_max_v", means[after].max())
+    run.put("mean_min_v", means[after].min())
+    run.put("mean_end_v", means[-1])
+    tail = t >= t_step
+    run.put("vout_max_v", vout[tail].max())
+    run.put("vout_min_v", vout[tail].min())
+    run.put("settle_us", 1e6 * measure.settling(t, vout, t_step, t[-1]))
+
+
 BENCHES = {
     "regulation": (regulation, ("phase", "pwr_en", "iload", "pvin", "pvdd")),
     "startup": (startup, ("ready",)),
@@ -233,6 +279,7 @@ BENCHES = {
     "typ": (typ, ("phase", "pwr_en", "iload")),
     "powerup": (powerup, ("pwr_en",)),
     "brownout": (lambda run, wave: None, ()),
+    "linestep": (linestep, ()),
 }
 
 
@@ -242,6 +289,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="logic rail in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--process", help="process corner, tt, ss or ff (default $SIGNOFF_PROCESS)")
+    parser.add_argument("--temp", type=float, help="temperature in C (default $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
     directory = args.dir or os.environ.get("SIGNOFF_DIR")
@@ -256,7 +305,14 @@ def main(argv=None):
               f"SIGNOFF_DIR, SIGNOFF_VDD)", file=sys.stderr)
         return 2
 
-    run = Run(args.bench, directory, vdd)
+    process = args.process or os.environ.get("SIGNOFF_PROCESS")
+    temp = args.temp
+    if temp is None:
+        try:
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError):
+            temp = None
+    run = Run(args.bench, directory, vdd, process, temp)
     measurement, columns = BENCHES[args.bench]
     try:
         wave = waveform.read(run.directory / "wave.txt", ("time", *columns, *STRESS))

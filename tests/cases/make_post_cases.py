@@ -221,6 +221,22 @@ def powerup_cases():
     write_case("powerup_then_regulating", columns)
 
 
+# LINE STEP
+# VIN ramps from 2.0 to 3.0 V over 4.0 to 5.0 us, so the step starts at 4.1 us. VOUT is 0.8 V
+# with 120 mV for 0.6 us from 5.0 us (mean 0.848 V, back in band at 5.85 us) and 45 mV low
+# for 0.75 us from 7.2 us (mean 0.7775 V).
+def linestep_cases():
+    end = 9.5 * US
+    vin = [(0.0, 2.0), (4.0 * US, 2.0), (5.0 * US, 3.0), (end, 3.0)]
+    vout = levels([(0.0, 0.8), (5.0 * US, 0.92), (5.6 * US, 0.8), (7.2 * US, 0.755), (7.95 * US, 0.8)], end)
+    write_case("linestep", common(end, vin=vin, vout=vout))
+    write_case("linestep_falling", common(end, vin=[(time, 5.0 - level) for time, level in vin], vout=vout))
+    write_case("linestep_flat_vin", common(end, vout=vout))
+    stuck = levels([(0.0, 0.8), (5.0 * US, 0.92), (9.0 * US, 0.8)], end)
+    write_case("linestep_never_settles", common(end, vin=vin, vout=stuck))
+    write_case("linestep_garbled", common(end, vin=vin, vout=vout), corrupt=(12, "e-0", "e-O"))
+
+
 if __name__ == "__main__":
     regulation_cases()
     startup_cases()
@@ -228,3 +244,4 @@ if __name__ == "__main__":
     lightload_cases()
     typ_cases()
     powerup_cases()
+    linestep_cases()

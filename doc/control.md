@@ -56,6 +56,10 @@ The unwind stops a wind-up after a large load step. In the regulation bench the 
 
 An unwind of 512 per cycle gave 16 mV of ripple, but the phase margin at slow, VIN 2.5 V fell to 42 degrees. Unwinding only from the second held cycle gave 47 to 49 degrees at VIN 2.5 V. An unwind of 256 keeps every margin above 50 degrees.
 
+A change of VIN changes the packet, about C_fly (VIN − 2 VOUT), by up to 3.5 times between 2.0 and 3.0 V, while the integral still holds the toggle rate of the old packet. When VIN rises, the overflows are held by the high count and the integral is unwound. From four counts high the unwind is UNWIND_FAR instead of UNWIND, so the integral reaches the new rate within about half a microsecond. In the transistor line step at 4 mA (2.0 to 3.0 V in 1 us, schematic), the highest 1.5 us mean fell from 0.842 to 0.831 V at slow, from 0.832 to 0.820 V at tt and from 0.831 to 0.816 V at fast. The phase margins on the plant did not change. The same unwind from two counts high left 43 degrees at slow, VIN 2.5 V.
+
+A falling VIN leaves the integral short by the same factor. A higher integral gain from five counts low helped there, but it wound the integral past the load when the load is switched on at PWR_EN, so the falling step relies on the existing gains and forced toggles. Its lowest mean is 0.765 V on transistors at slow and 0.753 V on the plant, where the case stays open.
+
 From two counts low a toggle is forced whatever the accumulator holds, after a hold-off that halves as the error doubles: eight cycles from two counts, four from four counts, two from eight counts, and none from 16 counts. Packets that the window has not seen yet then cannot pile up at VIN 3.0 V, where one packet is about ten counts. A forced toggle clears the accumulator.
 
 ## Sawtooth centring
@@ -86,6 +90,7 @@ READY is judged on the cycle counts summed over 80 cycles (1.6 us, ten windows),
 | KI_OUT | 12 | as KI |
 | KI_FAR | 48 | as KI |
 | UNWIND | 256 | integral LSB per cycle with an overflow held high |
+| UNWIND_FAR | 1024 | integral LSB per cycle with an overflow held four counts high or more |
 | FAR_Q, FULL_Q | 64, 128 | quarter counts |
 | RISE_FAR, RISE_NEAR | 4, 2 | counts per window |
 | quiet spell | 16 | cycles without a toggle |

@@ -146,3 +146,38 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: the first version of layout/kit_rules.py took the separation between a metal layer and its own wide part. KLayout reports nothing where the two inputs overlap, so every wide line read as clear. Its known-answer test (two Metal1 lines, 0.5 um wide, 0.2 um apart over 2 um) failed.
 - Fix: the script takes every space of the layer over the rule's run and keeps those with an edge on a wide part.
+
+## Line step lifted the mean to 0.842 V at slow
+
+- Cause: VIN rising from 2.0 to 3.0 V in 1 us at 4 mA grows the packet about 3.5 times while the integral still commands the old toggle rate. The overflows were held by the high count, and an unwind of 256 per held cycle took about two microseconds to bring the integral down, so the high count regulated alone (line step at slow, schematic).
+- Fix: from four counts high the unwind is 1024 per cycle, which gave a mean of 0.831 V at slow, 0.820 V at tt and 0.816 V at fast.
+
+## Phase margin of 43 degrees with the far unwind from two counts high
+
+- Cause: in the plant's 2 mA margin case the injected sine reaches two counts high, so a faster unwind from there acted in normal regulation (slow, VIN 2.5 V).
+- Fix: the far unwind starts at four counts high.
+
+## Integral wound up with a deeper gain for the falling line step
+
+- Cause: an integral gain of 192 from five counts low lifted the falling line step at slow from 0.752 to 0.768 V on the plant, but it also acted when the whole 4 mA is switched on at PWR_EN. The integral then commanded 71 % of cycles against 51 % toggled at tt, VIN 2.0 V, with 62 mV of ripple.
+- Fix: the gain was not used. The falling step keeps its 0.765 V on transistors at slow, and its plant case (0.753 V) is open on the pending list.
+
+## Plant line case never ended
+
+- Cause: a delay to 0.75 us after the step, written after the 1 us ramp, was negative, and Icarus waited indefinitely.
+- Fix: one loop of 1 ns steps drives the ramp and tracks the mean from 0.75 us.
+
+## Ring output lost at VRING 0.45 V, slow_cold, once drawn
+
+- Cause: the extracted wiring (3.7 fF on N3, 4.2 fF on TAP, 4.5 fF on TAPB) slowed the tap's pmos pull-ups, the weak devices at ss and -40 C. TAPB peaked near 0.35 V through the 0.3 um XMtap1p, TAP swung only 0.17 to 0.53 V, and the mirror shifter kept LS high, so the sensor bench found no period at 0.45 V and the slow_cold run was void. Widening XMtap1n and XMtap2p instead made it worse, because XMtap1n loads TAPB.
+- Fix: XMtap1p is 0.45 um and XMtap2p 1 um wide, both 0.5 um long. The extracted ring runs at 6.43 MHz at 0.45 V, slow_cold, and the tt count moved from 56.9 to 56.1.
+
+## Ring's stage length on the extracted cell
+
+- Cause: the drawn ring ran 25 % slower than the schematic (entry "Ring 25 % slower once drawn"). Shortening the stages alone to 0.66 um restored the tt count, but the fast ring reached 690 MHz at VRING 1.5 V, and at slow and slow_cold the mirror shifter could not follow above about 450 MHz at VDD 1.08 V, so no RING edge came at 1.5 V.
+- Fix: the stage pmos is 1 um wide and the stages 0.68 um long. A fixed wiring capacitance makes the frequency rise more steeply with VRING, and the wide pmos flattens it again: 588 MHz at 1.5 V, fast, and 56.1 counts from VREF at tt.
+
+## Sense mux pads below the minimum metal area
+
+- Cause: each gate contact pad was a via-sized square (0.061 um2 against 0.09 um2 on Metal1), and a Metal2 pad that only passed a Metal1-to-Metal3 stack was 0.058 um2 against 0.144 um2. Magic reported 36 errors (M1.d, M2.d).
+- Fix: gate pads of 0.29 um x 0.34 um, and a 0.4 um x 0.4 um Metal2 patch in each such stack.
