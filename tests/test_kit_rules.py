@@ -1,9 +1,8 @@
 import importlib.util
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db", reason="the klayout module is missing from this Python")
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "kit_rules.py"
 spec = importlib.util.spec_from_file_location("kit_rules", SCRIPT)
