@@ -11,7 +11,7 @@ XMenlat ENR ENRB VRING VRING sg13_lv_pmos w=0.15u l=0.5u ng=1   $ weak keeper, l
 * RING
 * Disabled, the first stage holds N1 low, so N3 and TAP rest low and the shifter draws no current.
 * The stage length is set on the extracted cell, whose wiring is about three times the old estimate:
-* 178 MHz at VRING 0.80 V and tt, or 57 counts from VREF. The wide pmos flattens f(VRING) above 1 V,
+* 176 MHz at VRING 0.80 V and tt, or 56 counts from VREF. The wide pmos flattens f(VRING) above 1 V,
 * which keeps the fast ring under 600 MHz at 1.5 V for the 4-bit Gray counter and the slow ring
 * within reach of the level shifter.
 XMhead H1 ENRB VRING VRING sg13_lv_pmos w=1u l=0.5u ng=1        $ shorter than XMp1, keeps stage 1 near the others
