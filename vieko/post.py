@@ -284,6 +284,13 @@ BENCHES = {
 
 
 # COMMAND LINE
+def env_float(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vieko.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -294,24 +301,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     directory = args.dir or os.environ.get("SIGNOFF_DIR")
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            vdd = None
+    vdd = args.vdd if args.vdd is not None else env_float("SIGNOFF_VDD")
     if not directory or vdd is None or not vdd > 0:
         print(f"{args.bench}: FAIL: give the run folder and VDD (--dir, --vdd or "
               f"SIGNOFF_DIR, SIGNOFF_VDD)", file=sys.stderr)
         return 2
 
     process = args.process or os.environ.get("SIGNOFF_PROCESS")
-    temp = args.temp
-    if temp is None:
-        try:
-            temp = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError):
-            temp = None
+    temp = args.temp if args.temp is not None else env_float("SIGNOFF_TEMP")
     run = Run(args.bench, directory, vdd, process, temp)
     measurement, columns = BENCHES[args.bench]
     try:
