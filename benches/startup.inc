@@ -3,14 +3,19 @@ Vload_a load_a 0 {iload}
 * time as a voltage, for the stop condition
 Vclock now 0 PWL(0 0 20u 20u)
 
+* READY seen through 3 ns. A stop in the middle of a bridge edge left the solver unable to
+* resume (fast, VIN 2.0 V, 4 mA), and about 2 ns after the clock edge every bridge has settled.
+Rready ready ready_seen 3k
+Cready ready_seen 0 1p
+
 .ic v(vout)=0
 
 .control
-save vout vin vdd ready now xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring vin_src vdd_src vvin#branch vvdd#branch
+save vout vin vdd ready ready_seen now xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring vin_src vdd_src vvin#branch vvdd#branch
 
 * READY needs the count's 1.5 us mean within two counts, so the run ends 2 us after it
 * rises, or at 12.1 us if it never does
-stop when v(ready) > 0.6
+stop when v(ready_seen) > 0.6
 tran 0.25n 12.1u 0 1n
 let t_ready = v(now)[length(v(now)) - 1]
 let t_end = t_ready + 2u
