@@ -213,9 +213,12 @@ pending list with those parts.
        and a fall at slow dropped it to 0.765 V, because the integral holds the old packet
        size's rate.
      - medium
-     - A line-step bench in both directions, and own rows at the worst corner of each.
-     - own rows linestep_rise_high, linestep_rise_low (fast), linestep_fall_high,
-       linestep_fall_low (slow); ``make corners`` runs the other corners
+     - A line-step bench in both directions, own rows at the worst corners of each, and a
+       faster unwind of the integral while the count is high.
+     - own rows linestep_rise_high and linestep_rise_low (slow and fast), linestep_fall_high
+       and linestep_fall_low (slow); ``make corners`` runs every corner at 0.5 and 4 mA.
+       The integral now unwinds four times faster from four counts high. The plant's falling
+       case at slow is on the pending list.
    * - 17
      - ``make test`` on a fresh clone stopped with "No module named pytest", because only CI
        put the virtual environment on PATH.

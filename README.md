@@ -37,55 +37,62 @@ toggles of a series-parallel stage with a 0.4 nF MIM flying capacitor.
 
 The sensor core is the sense mux, the ring and its level shifter.
 
-## Results at typical
+## Results
 
-Each figure comes from one run of `signoff run signoff/vieko.toml` at commit 595d51e, made by
-`.ci/run` on a clean clone; its circuits, logic and benches are those of this README, at tt (27
-C, VDD 1.20 V); the Run column names the bench and its point. A figure at the other corners is
-in the same run's report, `build/signoff/vieko/report.json`.
+Every figure below comes from the converter's schematic with the sensor core's extracted netlist
+(sense_mux and ring, drawn and extracted by Magic, capacitance only), with the logic
+co-simulated in Icarus through d_cosim. Unless the Run column says otherwise, it is from one run
+of `signoff run signoff/vieko.toml` made by `.ci/run` on a clean clone of commit bb75850, which
+has the circuits, logic and benches of this README except the start-up bench's stop condition.
+The start-up rows come from `signoff sim signoff/vieko.toml startup startup_late` at commit
+0c2c2bc, which re-ran every start-up point after that change. The tt column is at 27 C and VDD
+1.20 V; the worst column is the worst over the corners that the row names, with its corner.
 
-| Figure | Value at tt | Limit | Run |
-|---|---|---|---|
-| Mean VOUT, VIN 2.0 V, 0.5 mA | 0.797 V | 0.76 to 0.84 V | regulation, vin 2.0, iload 0.5 mA |
-| Mean VOUT, VIN 2.0 V, 4 mA | 0.802 V | 0.76 to 0.84 V | regulation, vin 2.0, iload 4 mA |
-| Mean VOUT, VIN 3.0 V, 0.5 mA | 0.798 V | 0.76 to 0.84 V | regulation, vin 3.0, iload 0.5 mA |
-| Mean VOUT, VIN 3.0 V, 4 mA | 0.798 V | 0.76 to 0.84 V | regulation, vin 3.0, iload 4 mA |
-| Ripple at 4 mA, VIN 2.0 / 3.0 V | 24.8 / 63.0 mV | at most 80 mV | regulation, iload 4 mA |
-| Efficiency, VIN 2.0 V, 4 mA, logic estimate included | 59.5 % | at least 55 % (stretch 65 %, not met) | regulation, vin 2.0, iload 4 mA |
-| Enable to VOUT in band, latest of VIN 2.0 and 3.0 V, 0.5 and 4 mA | 3.73 us | at most 8 us | startup, vin 2.0, iload 4 mA |
-| Enable to READY, latest of the same points | 5.89 us | at most 8 us (own row) | startup, vin 2.0, iload 4 mA |
-| Enable to READY, VIN 3.0 V, 1 mA | 3.81 us | at most 8 us (own row) | startup, vin 3.0, iload 1 mA |
-| Lowest CN in start-up | -0.196 V | at least -0.3 V (own row) | startup, vin 3.0, iload 4 mA |
-| Droop, 0.5 to 4 mA step, VIN 2.0 / 3.0 V | 82.1 / 88.1 mV | at most 150 mV (stretch 100 mV, met) | loadstep |
-| Settling after the steps | 0 us (the moving mean never left the band) | at most 2 us | loadstep |
-| Light-load power, VIN 2.4 V, 0.1 mA, logic estimate included | 0.708 mW | at most 1.0 mW | lightload |
-| VOUT with EN low, supplies in either order | 54.5 mV | at most 100 mV | powerup, vin 3.0 |
-| Worst mean error of the typical run (VIN 2.4 V, 3 mA, 0.5 mA, 4 mA, 3 mA) | 7.2 mV (-7.2 mV) | at most 40 mV | typ, vin 2.4, iload 3 mA |
-| Ring at VRING 0.84 V (sample 1) | 201 MHz | at most 400 MHz at fast (283 MHz there) | sensor, tt sample 1 |
-| One count at VREF (sample 1) | 6.74 mV | at most 15 mV at slow (9.85 mV there) | sensor, tt sample 1 |
-| Counts per window at VREF (sample 1) | 58.4 | none | sensor, tt sample 1 |
-| Calibration error, ten mismatch samples | -0.74 to 0.25 mV | -5 to 5 mV | sensor, tt samples 1 to 10 |
-| Error without calibration, ten mismatch samples | -6.0 to 6.2 mV | none (stretch row, printed) | sensor, tt samples 1 to 10 |
-| Logic power (OpenSTA estimate), regulation runs | 0.50 to 0.51 mW | plan's budget 0.2 mW, not met | regulation |
+| Figure | tt | Worst over corners | Limit | Run |
+|---|---|---|---|---|
+| Mean VOUT, VIN 2.0 and 3.0 V, 0.5 and 4 mA | 0.794 to 0.801 V | 0.790 V (slow, VIN 2.0 V, 0.5 mA) | 0.76 to 0.84 V | regulation |
+| Ripple at 4 mA | 56.0 / 59.3 mV (VIN 2.0 / 3.0 V) | 70.6 mV (fast, VIN 3.0 V) | at most 80 mV | regulation |
+| Efficiency, VIN 2.0 V, 4 mA, logic estimate included | 60.7 % | 57.3 % (fast_hot) | at least 55 % (stretch 65 % at tt, not met) | regulation |
+| Enable to VOUT in band | STARTUP_TT | STARTUP_WORST | at most 8 us | startup |
+| Enable to READY | READY_TT | READY_WORST | at most 8 us (own row) | startup |
+| Enable to READY, VIN 3.0 V, 1 mA | READY1_TT | READY1_WORST | at most 8 us (own row) | startup |
+| Lowest CN in start-up | CN_TT | CN_WORST | at least -0.3 V (own row) | startup |
+| Enable to VOUT in band, VIN 2 us after EN | | LATE_WEAK (slow, VIN 2.0 V, 4 mA), LATE_LARGE (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own rows) | startup_late |
+| Highest start-up peak | PEAK_TT | PEAK_WORST | none (aim: no overshoot) | startup |
+| VOUT with EN low, supplies in either order | 40.4 mV | 42.4 mV (fast) | at most 100 mV | powerup, VIN 3.0 V |
+| Droop, 0.5 to 4 mA step | 77.2 / 95.2 mV (VIN 2.0 / 3.0 V) | 108.2 mV (slow, VIN 3.0 V) | at most 150 mV (stretch 100 mV at tt, met) | loadstep |
+| Settling after the steps | 0 us (the moving mean never left the band) | 0.94 us (slow, VIN 2.0 V) | at most 2 us | loadstep |
+| Line step, VIN 2.0 to 3.0 V in 1 us, 4 mA, highest 1.5 us mean | | 0.828 V (slow), 0.813 V (fast) | at most 0.84 V (own row) | linestep |
+| Line step, VIN 3.0 to 2.0 V in 1 us, 4 mA, lowest 1.5 us mean | | 0.762 V (slow) | at least 0.76 V (own row) | linestep |
+| Gate overlap while VDD collapses | | -668 mV (slow_cold) | at most 0 mV (own row) | brownout, VIN 3.0 V, 4 mA |
+| Light-load power, VIN 2.4 V, 0.1 mA, logic estimate included | 0.678 mW | | at most 1.0 mW | lightload |
+| Worst mean error of the typical run (VIN 2.4 V, 3 mA, 0.5 mA, 4 mA, 3 mA) | 8.7 mV (-8.7 mV) | | at most 40 mV | typ |
+| Ring at VRING 0.84 V | 193.9 MHz | 273.4 MHz (fast) | at most 400 MHz at fast | sensor |
+| One count at VREF | 6.78 mV | 10.06 mV (slow) | at most 15 mV at slow and slow_cold | sensor |
+| Calibration error, ten mismatch samples | -1.82 to 0.56 mV | | -5 to 5 mV | sensor, tt samples 1 to 10 |
+| Error with the fixed typical code, ten mismatch samples | -8.1 to 9.2 mV | | none (printed) | sensor, tt samples 1 to 10 |
+| Logic power (OpenSTA estimate, the corner's Liberty) | 0.50 mW | 0.66 mW (fast) | plan's budget 0.5 mW at tt | regulation |
 
-The verdict of that run is SIGNOFF OPEN: every transistor row is met at every corner, and the
-rows of parts not built yet (the fitted model, the logic bench and reset test, the logic's
-flow) stand in `signoff/pending`. The run took 3888 s of wall time for its rows on 8 cores
-(3976 s for the whole of `.ci/run`), and its longest single run 1013 CPU s (typ at tt, VIN
-2.4 V, 3 mA).
+The sensor core's own configuration, `signoff run signoff/sensor_core.toml`, ends SIGNOFF PASS in
+the same CI run: zero DRC errors in the kit's KLayout deck, LVS matched for both cells, the
+calibrated error within -1.82 to 0.56 mV over ten samples on the extracted cells, and the
+planted layout fault (the mux's VREF and VOUT labels swapped) caught by LVS. The converter's
+configuration ends SIGNOFF OPEN on the rows of parts not built yet (the fitted model, the logic
+bench and reset test, the logic's flow), which stand in `signoff/pending` with every aim or
+budget not met. CI took 4218 s of wall time on 8 cores, and its longest run 909 CPU s
+(regulation at fast, VIN 3.0 V, 0.5 mA).
+
+Records of the sweeps are in `doc/corners.md` (every transistor bench at the five corners and
+both VIN ends, and the line steps at every corner and both loads), `doc/sensor.md` (the
+mismatch of `make mc`) and `doc/losses.md` (where the power goes).
 
 ![VOUT, PHASE, VRING and READY of the typical run](doc/typ_tt.png)
 
-The plot is the typical run at tt, VIN 2.4 V and 3 mA, from the signoff run above (commit
-595d51e), drawn by `python3 -m vieko.plot` as `make typ` draws its own. Calibration counts the
-ring from VREF until about 1.13 us; VRING then follows VOUT. Start-up reaches the band at 2.78
-us and READY rises at 4.33 us. At 0.5 mA (4.5 to 9.5 us) the toggles are sparse and the
-sawtooth larger; at 4 mA (9.5 to 12.5 us) and 3 mA the toggles are dense.
-
-Every figure above comes from the schematic (transistors with estimated wire loads), with the
-logic co-simulated in Icarus through d_cosim. The logic's power is an OpenSTA estimate from the
-synthesised netlist and the run's own switching activity, added to the 1.2 V rail. What is not
-met or not built yet is listed in `signoff/pending`, with the best figure and the reason.
+The plot is the typical run at tt, VIN 2.4 V and 3 mA on the extracted sensor core, made by
+`make pex` at commit bb75850 and drawn by `python3 -m vieko.plot`. Calibration counts the ring
+from VREF until about 1.2 us, when VRING follows VOUT. Start-up reaches the band near 3 us and
+READY rises at 4.6 us. At 0.5 mA (4.5 to 9.5 us) the toggles are sparse and the sawtooth larger;
+at 4 mA (9.5 to 12.5 us) VOUT dips to about 0.75 V and the toggles are dense.
 
 ## Set-up
 
@@ -111,7 +118,7 @@ PDK under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off tool.
 | `make typ VIN=2.4 LOAD=3m` | the whole converter at typical, with the extracted sensor core: enable, calibration, start-up at LOAD, then 0.5 mA, 4 mA and LOAD; prints its figures and writes `build/typ/typ.png` |
 | `make layout` | draws sense_mux and ring into `build/gds`, runs Magic's DRC and the own check of LU.b and the wide-line spacing on each, and writes `doc/*_layout.png` |
 | `make pex` | extracts both cells (capacitance only) and runs the typical run on them |
-| `make corners` | the transistor benches at the five corners at VIN 2.0 and 3.0 V; writes `doc/corners.md` |
+| `make corners` | completes the points of the last `make signoff` run with fast_hot, the power-up at VIN 2.0 V and the line steps at every corner and both loads, so every transistor bench is recorded at the five corners and both VIN ends; writes `doc/corners.md` |
 | `make mc` | the sensor core's fixed-seed mismatch, 30 samples at tt, slow and fast; writes its table into `doc/sensor.md` |
 | `make crossings` | passives of the other side at slow and fast, and slow at VIN 3.0 V; writes `doc/crossings.md` |
 | `make losses` | where the power goes, block by block, at tt and fast_hot |
@@ -126,5 +133,6 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and what covers them
 - `doc/control.md`: the control law, its gains and the plant results
-- `doc/sensor.md`: the sensor core
+- `doc/sensor.md`: the sensor core, its layout and its mismatch
+- `doc/corners.md`, `doc/losses.md`: generated records of `make corners` and `make losses`
 - `doc/failures.md`: design failures met, with cause and fix
