@@ -100,7 +100,8 @@ corners: rtl venv $(GDS)
 	  --bench linestep --command "signoff run and make corners" > doc/corners.md
 
 mc: rtl venv $(GDS)
-	$(SIGNOFF) sim signoff/sensor_core.toml sensor --samples 30 -j $(JOBS) --out build/mc || true
+	$(SIGNOFF) sim signoff/sensor_core.toml sensor --corner tt,slow,fast --samples 30 -j $(JOBS) \
+	  --out build/mc || true
 	$(PYTHON) -m vieko.records mc build/mc --command "make mc" > build/mc/mismatch.md
 	$(PYTHON) -m vieko.records splice doc/sensor.md build/mc/mismatch.md
 
