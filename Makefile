@@ -12,7 +12,7 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
-.PHONY: all venv rtl plant test typ signoff layout pex corners mc crossings losses clean
+.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses clean
 
 all: rtl layout
 
@@ -95,9 +95,13 @@ corners: rtl venv $(GDS)
 	  -j $(JOBS) --out build/corners/powerup || true
 	$(SIGNOFF) sim $(CONFIG) linestep --corner tt,slow,slow_cold,fast,fast_hot --at iload=0.0005,0.004 \
 	  --at vin_dir=-1,1 -j $(JOBS) --out build/corners/linestep || true
+	$(MAKE) corners_table
+
+# CORNER_RERUNS names further run folders whose points stand in for the same points before them
+corners_table: venv
 	$(PYTHON) -m vieko.records corners $(SIGNOFF_RUN) build/corners/fast_hot build/corners/powerup \
-	  build/corners/linestep --bench regulation --bench startup --bench loadstep --bench powerup \
-	  --bench linestep --command "signoff run and make corners" > doc/corners.md
+	  build/corners/linestep $(CORNER_RERUNS) --bench regulation --bench startup --bench loadstep \
+	  --bench powerup --bench linestep --command "signoff run and make corners" > doc/corners.md
 
 mc: rtl venv $(GDS)
 	$(SIGNOFF) sim signoff/sensor_core.toml sensor --corner tt,slow,fast --samples 30 -j $(JOBS) \

@@ -102,3 +102,12 @@ def test_runs_merge_folders_and_later_ones_win(tmp_path):
     points = records.runs([tmp_path / "signoff", tmp_path / "extra", tmp_path / "none"], "powerup")
     found = {(corner, params["vin"]): figures["vout_max_mv"] for corner, params, figures, _ in points}
     assert found == {("tt", "3.0"): 50, ("fast", "3.0"): 61, ("fast", "2.0"): 40}
+
+
+def test_a_later_run_stands_in_for_a_broken_one(tmp_path):
+    make_run(tmp_path / "signoff", "startup", "fast_vin_2.0", "garbage\n")
+    make_run(tmp_path / "again", "startup", "fast_vin_2.0", "t_inband_us = 4.4\n")
+    points = records.runs([tmp_path / "signoff", tmp_path / "again"], "startup")
+    assert [figures for _, _, figures, _ in points] == [{"t_inband_us": 4.4}]
+    with pytest.raises(RecordError, match="no figures"):
+        records.runs([tmp_path / "again", tmp_path / "signoff"], "startup")

@@ -48,21 +48,18 @@ def as_list(outs):
     return [outs] if isinstance(outs, (str, Path)) else list(outs)
 
 
-# Several run folders may hold one bench; a point run twice keeps its last folder's figures
+# Several run folders may hold one bench; a point run twice keeps its last folder's run,
+# so a later run of a point stands in for a broken earlier one
 def runs(outs, bench):
     outs = as_list(outs)
-    points = {}
+    folders = {}
     for out in outs:
         root = Path(out) / "spec" / bench
-        if not root.is_dir():
-            continue
-        for folder in sorted(p for p in root.iterdir() if p.is_dir()):
-            corner, params = split_point(folder.name)
-            found, failures = figures(folder)
-            points[folder.name] = (corner, params, found, failures)
-    if not points:
+        if root.is_dir():
+            folders.update((folder.name, folder) for folder in sorted(root.iterdir()) if folder.is_dir())
+    if not folders:
         raise RecordError(f"no run of {bench} in {', '.join(str(out) for out in outs)}")
-    return list(points.values())
+    return [(*split_point(name), *figures(folder)) for name, folder in folders.items()]
 
 
 def number(value):
