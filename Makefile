@@ -97,11 +97,13 @@ corners: rtl venv $(GDS)
 	  --at vin_dir=-1,1 -j $(JOBS) --out build/corners/linestep || true
 	$(MAKE) corners_table
 
-# CORNER_RERUNS names further run folders whose points stand in for the same points before them
+# CORNER_RERUNS names further run folders whose points stand in for the same points before them;
+# CORNER_COMMITS names the commits of the runs where they are not the checkout's
 corners_table: venv
 	$(PYTHON) -m vieko.records corners $(SIGNOFF_RUN) build/corners/fast_hot build/corners/powerup \
 	  build/corners/linestep $(CORNER_RERUNS) --bench regulation --bench startup --bench loadstep \
-	  --bench powerup --bench linestep --command "signoff run and make corners" > doc/corners.md
+	  --bench powerup --bench linestep --command "signoff run and make corners" \
+	  $(if $(CORNER_COMMITS),--made-at "$(CORNER_COMMITS)") > doc/corners.md
 
 mc: rtl venv $(GDS)
 	$(SIGNOFF) sim signoff/sensor_core.toml sensor --corner tt,slow,fast --samples 30 -j $(JOBS) \

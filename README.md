@@ -53,12 +53,12 @@ The start-up rows come from `signoff sim signoff/vieko.toml startup startup_late
 | Mean VOUT, VIN 2.0 and 3.0 V, 0.5 and 4 mA | 0.794 to 0.801 V | 0.790 V (slow, VIN 2.0 V, 0.5 mA) | 0.76 to 0.84 V | regulation |
 | Ripple at 4 mA | 56.0 / 59.3 mV (VIN 2.0 / 3.0 V) | 70.6 mV (fast, VIN 3.0 V) | at most 80 mV | regulation |
 | Efficiency, VIN 2.0 V, 4 mA, logic estimate included | 60.7 % | 57.3 % (fast_hot) | at least 55 % (stretch 65 % at tt, not met) | regulation |
-| Enable to VOUT in band | STARTUP_TT | STARTUP_WORST | at most 8 us | startup |
-| Enable to READY | READY_TT | READY_WORST | at most 8 us (own row) | startup |
-| Enable to READY, VIN 3.0 V, 1 mA | READY1_TT | READY1_WORST | at most 8 us (own row) | startup |
-| Lowest CN in start-up | CN_TT | CN_WORST | at least -0.3 V (own row) | startup |
-| Enable to VOUT in band, VIN 2 us after EN | | LATE_WEAK (slow, VIN 2.0 V, 4 mA), LATE_LARGE (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own rows) | startup_late |
-| Highest start-up peak | PEAK_TT | PEAK_WORST | none (aim: no overshoot) | startup |
+| Enable to VOUT in band | 3.94 us (VIN 2.0 V, 4 mA) | 4.45 us (fast, VIN 2.0 V, 4 mA) | at most 8 us | startup |
+| Enable to READY | 6.13 us (VIN 2.0 V, 4 mA) | 7.13 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own row) | startup |
+| Enable to READY, VIN 3.0 V, 1 mA | 3.61 us | 4.73 us (slow_cold) | at most 8 us (own row) | startup |
+| Lowest CN in start-up | -0.181 V (VIN 3.0 V, 4 mA) | -0.204 V (slow, VIN 3.0 V, 4 mA) | at least -0.3 V (own row) | startup |
+| Enable to VOUT in band, VIN 2 us after EN | | 4.76 us (slow, VIN 2.0 V, 4 mA), LATE_LARGE (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own rows) | startup_late |
+| Highest start-up peak | 0.835 V (VIN 3.0 V, 0.5 mA) | 0.872 V (slow, VIN 3.0 V, 1 mA) | none (aim: no overshoot) | startup |
 | VOUT with EN low, supplies in either order | 40.4 mV | 42.4 mV (fast) | at most 100 mV | powerup, VIN 3.0 V |
 | Droop, 0.5 to 4 mA step | 77.2 / 95.2 mV (VIN 2.0 / 3.0 V) | 108.2 mV (slow, VIN 3.0 V) | at most 150 mV (stretch 100 mV at tt, met) | loadstep |
 | Settling after the steps | 0 us (the moving mean never left the band) | 0.94 us (slow, VIN 2.0 V) | at most 2 us | loadstep |
