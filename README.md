@@ -57,7 +57,7 @@ The start-up rows come from `signoff sim signoff/vieko.toml startup startup_late
 | Enable to READY | 6.13 us (VIN 2.0 V, 4 mA) | 7.13 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own row) | startup |
 | Enable to READY, VIN 3.0 V, 1 mA | 3.61 us | 4.73 us (slow_cold) | at most 8 us (own row) | startup |
 | Lowest CN in start-up | -0.181 V (VIN 3.0 V, 4 mA) | -0.204 V (slow, VIN 3.0 V, 4 mA) | at least -0.3 V (own row) | startup |
-| Enable to VOUT in band, VIN 2 us after EN | | 4.76 us (slow, VIN 2.0 V, 4 mA), LATE_LARGE (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own rows) | startup_late |
+| Enable to VOUT in band, VIN 2 us after EN | | 4.76 us (slow, VIN 2.0 V, 4 mA), 3.25 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own rows) | startup_late |
 | Highest start-up peak | 0.835 V (VIN 3.0 V, 0.5 mA) | 0.872 V (slow, VIN 3.0 V, 1 mA) | none (aim: no overshoot) | startup |
 | VOUT with EN low, supplies in either order | 40.4 mV | 42.4 mV (fast) | at most 100 mV | powerup, VIN 3.0 V |
 | Droop, 0.5 to 4 mA step | 77.2 / 95.2 mV (VIN 2.0 / 3.0 V) | 108.2 mV (slow, VIN 3.0 V) | at most 150 mV (stretch 100 mV at tt, met) | loadstep |
