@@ -18,12 +18,13 @@ def make_run(root, bench, name, text, log="post.log"):
     ("slow_iload_0.004_vin_2.0", "slow", {"iload": "0.004", "vin": "2.0"}),
     ("fast_hot_sample_3", "fast_hot", {"sample": "3"}),
     ("fast_vin_3.0", "fast", {"vin": "3.0"}),
+    ("slow_iload_0.004_vin_dir_-1.0", "slow", {"iload": "0.004", "vin_dir": "-1.0"}),
 ])
 def test_point_names(name, corner, params):
     assert records.split_point(name) == (corner, params)
 
 
-@pytest.mark.parametrize("name", ["typical", "tt_vin", "nokit_vin_2.0"])
+@pytest.mark.parametrize("name", ["typical", "tt_vin", "nokit_vin_2.0", "tt_2.0", "tt_vin_2.0_dir"])
 def test_unknown_point_name_fails(name):
     with pytest.raises(RecordError):
         records.split_point(name)
@@ -111,3 +112,10 @@ def test_a_later_run_stands_in_for_a_broken_one(tmp_path):
     assert [figures for _, _, figures, _ in points] == [{"t_inband_us": 4.4}]
     with pytest.raises(RecordError, match="no figures"):
         records.runs([tmp_path / "again", tmp_path / "signoff"], "startup")
+
+
+def test_same_point_written_two_ways_is_one_point(tmp_path):
+    make_run(tmp_path / "signoff", "linestep", "fast_iload_0.004_vin_dir_1", "mean_max_v = 0.81\n")
+    make_run(tmp_path / "again", "linestep", "fast_iload_0.004_vin_dir_1.0", "mean_max_v = 0.82\n")
+    points = records.runs([tmp_path / "signoff", tmp_path / "again"], "linestep")
+    assert [figures["mean_max_v"] for _, _, figures, _ in points] == [0.82]

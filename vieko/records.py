@@ -18,15 +18,31 @@ class RecordError(RuntimeError):
 
 
 # RUN FOLDERS
-# signoff names a run folder CORNER[_NAME_VALUE...] or CORNER_sample_N
+# signoff names a run folder CORNER[_NAME_VALUE...] or CORNER_sample_N, where a NAME may hold
+# underscores (vin_dir) and every VALUE is a number
 def split_point(name):
     corner = max((c for c in CORNERS if name == c or name.startswith(c + "_")), key=len, default=None)
     if corner is None:
         raise RecordError(f"run folder {name!r} names no known corner")
-    rest = name[len(corner) + 1:].split("_") if name != corner else []
-    if len(rest) % 2:
+    params = {}
+    words = []
+    for token in (name[len(corner) + 1:].split("_") if name != corner else []):
+        try:
+            float(token)
+        except ValueError:
+            words.append(token)
+            continue
+        if not words:
+            raise RecordError(f"run folder {name!r} is not CORNER_NAME_VALUE...")
+        params["_".join(words)] = token
+        words = []
+    if words:
         raise RecordError(f"run folder {name!r} is not CORNER_NAME_VALUE...")
-    return corner, dict(zip(rest[0::2], rest[1::2]))
+    return corner, params
+
+
+def point_key(corner, params):
+    return corner, tuple(sorted((key, float(value)) for key, value in params.items()))
 
 
 def figures(folder):
@@ -55,11 +71,15 @@ def runs(outs, bench):
     folders = {}
     for out in outs:
         root = Path(out) / "spec" / bench
-        if root.is_dir():
-            folders.update((folder.name, folder) for folder in sorted(root.iterdir()) if folder.is_dir())
+        if not root.is_dir():
+            continue
+        for folder in sorted(root.iterdir()):
+            if folder.is_dir():
+                corner, params = split_point(folder.name)
+                folders[point_key(corner, params)] = (corner, params, folder)
     if not folders:
         raise RecordError(f"no run of {bench} in {', '.join(str(out) for out in outs)}")
-    return [(*split_point(name), *figures(folder)) for name, folder in folders.items()]
+    return [(corner, params, *figures(folder)) for corner, params, folder in folders.values()]
 
 
 def number(value):
