@@ -84,7 +84,8 @@ budget not met. CI took 4218 s of wall time on 8 cores, and its longest run 909 
 
 Records of the sweeps are in `doc/corners.md` (every transistor bench at the five corners and
 both VIN ends, and the line steps at every corner and both loads), `doc/sensor.md` (the
-mismatch of `make mc`) and `doc/losses.md` (where the power goes).
+mismatch of `make mc`), `doc/crossings.md` (passives of the other side at slow and fast, and slow
+at VIN 3.0 V, every row met) and `doc/losses.md` (where the power goes).
 
 ![VOUT, PHASE, VRING and READY of the typical run](doc/typ_tt.png)
 
@@ -134,5 +135,5 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and what covers them
 - `doc/control.md`: the control law, its gains and the plant results
 - `doc/sensor.md`: the sensor core, its layout and its mismatch
-- `doc/corners.md`, `doc/losses.md`: generated records of `make corners` and `make losses`
+- `doc/corners.md`, `doc/crossings.md`, `doc/losses.md`: generated records of `make corners`, `make crossings` and `make losses`
 - `doc/failures.md`: design failures met, with cause and fix
