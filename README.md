@@ -73,14 +73,17 @@ The start-up rows come from `signoff sim signoff/vieko.toml startup startup_late
 | Error with the fixed typical code, ten mismatch samples | -8.1 to 9.2 mV | | none (printed) | sensor, tt samples 1 to 10 |
 | Logic power (OpenSTA estimate, the corner's Liberty) | 0.50 mW | 0.66 mW (fast) | plan's budget 0.5 mW at tt | regulation |
 
-The sensor core's own configuration, `signoff run signoff/sensor_core.toml`, ends SIGNOFF PASS in
-the same CI run: zero DRC errors in the kit's KLayout deck, LVS matched for both cells, the
+The sensor core's own configuration, `signoff run signoff/sensor_core.toml`, ended SIGNOFF PASS
+in the same CI run: zero DRC errors in the kit's KLayout deck, LVS matched for both cells, the
 calibrated error within -1.82 to 0.56 mV over ten samples on the extracted cells, and the
 planted layout fault (the mux's VREF and VOUT labels swapped) caught by LVS. The converter's
-configuration ends SIGNOFF OPEN on the rows of parts not built yet (the fitted model, the logic
-bench and reset test, the logic's flow), which stand in `signoff/pending` with every aim or
-budget not met. CI took 4218 s of wall time on 8 cores, and its longest run 909 CPU s
-(regulation at fast, VIN 3.0 V, 0.5 mA).
+configuration ended SIGNOFF FAIL in that run on one start-up point (fast, VIN 2.0 V, 4 mA),
+whose simulation stopped on a collapsed time step when it resumed at READY. The start-up bench
+now stops a few nanoseconds later, once the bridge edges have settled, and every start-up point
+was run again at commit 0c2c2bc with all rows met. Besides those, only the rows of parts not
+built yet failed (the fitted model, the logic bench and reset test, the logic's flow); they
+stand in `signoff/pending` with every aim or budget not met. CI took 4218 s of wall time on 8
+cores, and its longest run 909 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA).
 
 Records of the sweeps are in `doc/corners.md` (every transistor bench at the five corners and
 both VIN ends, and the line steps at every corner and both loads), `doc/sensor.md` (the
