@@ -181,3 +181,8 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: each gate contact pad was a via-sized square (0.061 um2 against 0.09 um2 on Metal1), and a Metal2 pad that only passed a Metal1-to-Metal3 stack was 0.058 um2 against 0.144 um2. Magic reported 36 errors (M1.d, M2.d).
 - Fix: gate pads of 0.29 um x 0.34 um, and a 0.4 um x 0.4 um Metal2 patch in each such stack.
+
+## Start-up run stopped on a collapsed time step at fast, VIN 2.0 V, 4 mA
+
+- Cause: the start-up bench stopped the transient when READY crossed 0.6 V, in the middle of the bridge's 50 ps edge, and resumed it to run 2 us more. In the CI run at commit bb75850 the resumed run at fast, VIN 2.0 V, 4 mA failed at 6.91 us ("Timestep too small", node of the PWR_EN buffer), so the row had no value. gear with reltol=1e-4 failed the same way at 6.29 us.
+- Fix: the stop condition watches READY through a 3 kohm, 1 pF filter, so the run stops about 2 ns after the clock edge, once every bridge edge of that cycle has settled. The same point then read 4.45 us to the band and READY at 6.73 us, and every other start-up point was run again with all rows met.
