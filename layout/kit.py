@@ -156,22 +156,21 @@ def via(cell, x, y, lower="Metal1", upper="Metal2", vertical=True):
         box(cell, VIAS[metal], x - half, y - half, x + half, y + half)
 
 
-def contact_row(cell, x1, x2, y):
-    """Contacts at the kit's pitch along x between x1 and x2, centred on y."""
+# Centres at the kit's contact pitch, as many as fit between low and high
+def contact_centres(low, high):
     pitch = CONT + CONT_SPACE
-    count = max(1, int((x2 - x1 - CONT) / pitch) + 1)
-    start_x = (x1 + x2) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        cx = start_x + index * pitch
+    count = max(1, int((high - low - CONT) / pitch) + 1)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [start + index * pitch for index in range(count)]
+
+
+def contact_row(cell, x1, x2, y):
+    for cx in contact_centres(x1, x2):
         box(cell, "Cont", cx - CONT / 2, y - CONT / 2, cx + CONT / 2, y + CONT / 2)
 
 
 def contact_column(cell, x, y1, y2):
-    pitch = CONT + CONT_SPACE
-    count = max(1, int((y2 - y1 - CONT) / pitch) + 1)
-    start_y = (y1 + y2) / 2 - (count - 1) * pitch / 2
-    for index in range(count):
-        cy = start_y + index * pitch
+    for cy in contact_centres(y1, y2):
         box(cell, "Cont", x - CONT / 2, cy - CONT / 2, x + CONT / 2, cy + CONT / 2)
 
 
