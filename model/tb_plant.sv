@@ -416,20 +416,20 @@ module tb_plant;
         $display("         %5.3f MHz  gain %6.3f  phase %6.1f deg", 50.0 / margin_periods[k], gain[k], angle[k]);
   endtask
 
-  // With the ring at 1 GHz every cycle holds 40 edges. The window must read full scale
-  // and the logic must stop toggling.
+  // With the ring at 606 MHz, the speed that the flow times, every cycle holds about 24
+  // edges. The window must read them all within one and the logic must stop toggling.
   task automatic fast_ring_case();
     int toggles_before;
     logic fail;
     start(1, 2.5, 0.5e-3, 0.0);
     #5000;
-    plant.ring_forced_hz = 1e9;
+    plant.ring_forced_hz = 606e6;
     #300;
     toggles_before = toggles;
     #1000;
-    fail = window_count < 8'd240 || toggles != toggles_before;
+    fail = window_count < 8'd193 || window_count > 8'd195 || toggles != toggles_before;
     if (fail) failures++;
-    $display("ring     tt   1 GHz: window %0d counts, %0d toggles in 1 us  %s",
+    $display("ring     tt   606 MHz: window %0d counts, %0d toggles in 1 us  %s",
              window_count, toggles - toggles_before, fail ? "FAIL" : "pass");
     plant.ring_forced_hz = 0.0;
   endtask

@@ -32,23 +32,24 @@ module vieko_ctrl #(
     else     {rst_n, rst_meta} <= {rst_meta, 1'b1};
 
   // RING COUNTERS
-  // Two 5-bit Gray counters, one on rises and one on falls, so each ring edge moves exactly
+  // Two 4-bit Gray counters, one on rises and one on falls, so each ring edge moves exactly
   // one sampled bit and the edge count is the sum of both steps. Neither step depends on the
   // ring's level at reset, so a lost or extra edge costs one count in one cycle only. The
   // earlier toggle on rises, with the edges taken as twice the falls plus a parity, relied
   // on the rises never leading the falls by two; at slow, with VRING near 0.4 V, it read 3
-  // and then -1 edges in turn, and the held -1 stalled start-up. Each counter stays below
-  // 20 steps a cycle with the ring at 1 GHz.
-  logic [4:0] gray_fall, gray_rise;
+  // and then -1 edges in turn, and the held -1 stalled start-up. Four bits hold 15 steps a
+  // cycle, the ring at 750 MHz, against 589 MHz at VRING 1.5 V, fast. A fifth bit would not
+  // close its next-state path at the slow Liberty with the ring clock at that speed.
+  logic [3:0] gray_fall, gray_rise;
 
-  function automatic logic [4:0] gray_to_bin(input logic [4:0] g);
-    for (int i = 4; i >= 0; i--)
-      gray_to_bin[i] = (i == 4) ? g[4] : gray_to_bin[i + 1] ^ g[i];
+  function automatic logic [3:0] gray_to_bin(input logic [3:0] g);
+    for (int i = 3; i >= 0; i--)
+      gray_to_bin[i] = (i == 3) ? g[3] : gray_to_bin[i + 1] ^ g[i];
   endfunction
 
-  function automatic logic [4:0] gray_next(input logic [4:0] g);
-    logic [4:0] b;
-    b = gray_to_bin(g) + 5'd1;
+  function automatic logic [3:0] gray_next(input logic [3:0] g);
+    logic [3:0] b;
+    b = gray_to_bin(g) + 4'd1;
     return b ^ (b >> 1);
   endfunction
 
@@ -63,9 +64,8 @@ module vieko_ctrl #(
   // CLOCK DOMAIN CROSSING
   // One sampling stage. Only a short difference path follows, so a metastable sample has
   // most of the 20 ns cycle to resolve before the history takes it.
-  logic [4:0] fall_sample, fall_last, rise_sample, rise_last;
-  logic [4:0] fall_step, rise_step;
-  logic [5:0] cycle_edges;
+  logic [3:0] fall_sample, fall_last, rise_sample, rise_last;
+  logic [3:0] fall_step, rise_step;
   logic [4:0] cycle_count;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -83,11 +83,7 @@ module vieko_ctrl #(
 
   assign fall_step   = gray_to_bin(fall_sample) - gray_to_bin(fall_last);
   assign rise_step   = gray_to_bin(rise_sample) - gray_to_bin(rise_last);
-  assign cycle_edges = 6'(fall_step) + 6'(rise_step);
-
-  // A cycle above 31 edges is held at 31, so an overdriven VOUT still reads far above
-  // any threshold and the window sum below stays exact.
-  assign cycle_count = cycle_edges > 6'd31 ? 5'd31 : cycle_edges[4:0];
+  assign cycle_count = 5'(fall_step) + 5'(rise_step);
 
   // SLIDING WINDOW
   // The window is this cycle's count plus a running total of the seven before it. An adder
