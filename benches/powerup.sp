@@ -29,6 +29,14 @@ alter @vvdd[pwl] = [ 0 0 0.5u 0 1u $&vdd_level 1.5u $&vdd_level 1.6u 0 3.5u 0 3.
 tran 0.25n 6u 0 1n
 rusage time
 
+* SHUTDOWN
+* Both supplies up and EN low from 1 us until VDD is lost at 1.5 us
+meas tran ivin_off avg vvin#branch from=1.3u to=1.5u
+meas tran ivdd_off avg vvdd#branch from=1.3u to=1.5u
+let shutdown_vin_ua = -1e6 * ivin_off
+let shutdown_vdd_ua = -1e6 * ivdd_off
+print shutdown_vin_ua shutdown_vdd_ua
+
 let phase = v(xdut.phase)
 let pwr_en = v(xdut.pwr_en)
 let sel = v(xdut.sel)
