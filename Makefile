@@ -12,7 +12,7 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
-.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses clean
+.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses datasheet clean
 
 all: rtl layout
 
@@ -115,6 +115,30 @@ losses: rtl venv $(GDS)
 	$(SIGNOFF) sim $(CONFIG) losses --corner tt,fast_hot --at vin=2.0 -j $(JOBS) --out build/losses
 	$(PYTHON) -m vieko.records corners build/losses --bench losses --command "make losses" \
 	  --title "Losses by block" > doc/losses.md
+	$(PYTHON) -m vieko.curves losses build/losses doc/losses.png
+
+# DATASHEET
+# A sign-off run, where there is one, first refreshes the committed records of its values and
+# its start-up and load-step curves; SIGNOFF_MADE_AT names its commit where not the checkout's.
+SIGNOFF_CORE_RUN ?= build/signoff/sensor_core
+RECORDS := doc/records
+datasheet: venv
+	mkdir -p $(RECORDS)
+	if [ -f $(SIGNOFF_RUN)/report.json ]; then \
+	  $(PYTHON) -m vieko.datasheet record $(SIGNOFF_RUN) $(if $(SIGNOFF_MADE_AT),--made-at $(SIGNOFF_MADE_AT)) \
+	    > $(RECORDS)/signoff_vieko.csv.new && mv $(RECORDS)/signoff_vieko.csv.new $(RECORDS)/signoff_vieko.csv && \
+	  $(PYTHON) -m vieko.plot $(SIGNOFF_RUN)/spec/startup/tt_iload_0.004_vin_2.0/wave.txt doc/startup.png && \
+	  $(PYTHON) -m vieko.plot $(SIGNOFF_RUN)/spec/loadstep/tt_vin_2.0/wave.txt doc/loadstep.png || exit 1; \
+	fi
+	if [ -f $(SIGNOFF_CORE_RUN)/report.json ]; then \
+	  $(PYTHON) -m vieko.datasheet record $(SIGNOFF_CORE_RUN) $(if $(SIGNOFF_MADE_AT),--made-at $(SIGNOFF_MADE_AT)) \
+	    > $(RECORDS)/signoff_sensor_core.csv.new && \
+	  mv $(RECORDS)/signoff_sensor_core.csv.new $(RECORDS)/signoff_sensor_core.csv || exit 1; \
+	fi
+	$(PYTHON) -m vieko.datasheet page $(RECORDS)/signoff_vieko.csv $(RECORDS)/signoff_sensor_core.csv \
+	  --limits signoff/vieko.limits.toml --limits signoff/vieko.toml --limits signoff/sensor_core.toml \
+	  --pending signoff/pending > doc/datasheet.md.new
+	mv doc/datasheet.md.new doc/datasheet.md
 
 crossings: rtl venv $(GDS)
 	$(SIGNOFF) sim benches/crossings.toml sensor regulation startup -j $(JOBS) --out build/crossings || true
