@@ -24,7 +24,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest matplotlib klayout
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest matplotlib klayout cocotb
 	touch $@
 
 # LOGIC
