@@ -1,0 +1,410 @@
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+from vieko.logic_bench import CHECKS
+
+# LIMITS
+BAND_V = (0.76, 0.84)                  # 1.5 us mean, the specification's 0.80 V within 40 mV
+READY_MAX_US = 8.0
+DROOP_MAX_MV = 150.0
+SETTLE_MAX_US = 2.0
+THRESHOLD_TOLERANCE_Q = 2              # two ring edges over the four summed windows
+FAST_RING_HZ = 606e6                   # the ring clock that the flow times
+FAST_RING_TOLERANCE = 1.0              # counts per window
+WINDOW_S = 160e-9
+
+# REGULATION WINDOW
+# As the transistor regulation bench: VOUT precharged to 0.8 V, the load switched on at
+# PWR_EN, and the mean taken over the last whole toggle periods of at least 1.5 us that
+# start 2.5 us or more after PWR_EN, in a run that ends 7.4 us after EN.
+REGULATION_END_NS = 7400.0
+REGULATION_DELAY_NS = 2500.0
+REGULATION_SPAN_NS = 1500.0
+
+STARTUP_CASES = [(2.0, 0.5e-3), (2.0, 4e-3), (3.0, 0.5e-3), (3.0, 4e-3)]
+REGULATION_CASES = STARTUP_CASES
+LOADSTEP_VIN = [2.0, 3.0]
+ACTIVITY_CASE = (2.4, 3e-3)
+
+
+def case_name(kind, vin, iload=None):
+    name = f"{kind}_{vin:.1f}v".replace(".", "v", 1)[:-1]
+    if iload is not None:
+        name += f"_{iload * 1e3:g}ma".replace(".", "m")
+    return name
+
+
+# CHECK LINES
+# One line a check, read by vieko.logic_bench: "check NAME: FIGURES  pass" or "...  FAIL".
+failed = []
+
+
+def report(name, figures, ok):
+    if name not in CHECKS:
+        raise ValueError(f"check {name} is not in vieko.logic_bench.CHECKS")
+    print(f"check {name}: {figures}  {'pass' if ok else 'FAIL'}", flush=True)
+    if not ok:
+        failed.append(name)
+    return ok
+
+
+def settle(test_failures):
+    assert not test_failures, f"failed checks: {', '.join(test_failures)}"
+
+
+def now_ns():
+    return get_sim_time("ns")
+
+
+def known(handle):
+    value = handle.value
+    if not value.is_resolvable:
+        return None
+    return int(value)
+
+
+# MEASUREMENTS
+def whole_period_mean(toggles, start_ns, span_ns):
+    """Mean VOUT over the last even number of toggle intervals that spans at least span_ns
+    and starts no earlier than start_ns. toggles holds (time in ns, VOUT area in V ns)."""
+    last = len(toggles) - 1
+    for first in range(last - 2, -1, -2):
+        if toggles[first][0] < start_ns:
+            break
+        if toggles[last][0] - toggles[first][0] >= span_ns:
+            (t0, a0), (t1, a1) = toggles[first], toggles[last]
+            return (a1 - a0) / (t1 - t0), t1 - t0
+    return None
+
+
+def settling_time(trace, t_step, band):
+    """Time from t_step until the trailing mean last entered the band, 0 if it never left,
+    None if it ends outside. trace holds (time in ns, mean in V)."""
+    low, high = band
+    entry, left = t_step, False
+    for time, mean in trace:
+        if not low <= mean <= high:
+            entry, left = None, True
+        elif entry is None:
+            entry = time
+    if entry is None:
+        return None
+    return (entry - t_step) / 1000.0 if left else 0.0
+
+
+class Toggles:
+    def __init__(self, dut):
+        self.dut = dut
+        self.times = []
+        self.task = cocotb.start_soon(self.watch())
+
+    async def watch(self):
+        while True:
+            await self.dut.phase.value_change
+            self.times.append((now_ns(), float(self.dut.vout_area.value)))
+
+    def since(self, t0):
+        return sum(1 for time, _ in self.times if time > t0)
+
+    def stop(self):
+        self.task.cancel()
+
+
+# STIMULUS
+async def start(dut, vin, iload, vout):
+    dut.en.value = 0
+    await Timer(100, "ns")
+    dut.model.vin.value = vin
+    dut.model.iload.value = iload
+    dut.model.ring_forced_hz.value = 0.0
+    dut.restart_vout.value = vout
+    dut.restart.value = 1
+    await Timer(1, "ns")
+    dut.restart.value = 0
+    await Timer(99, "ns")
+    dut.en.value = 1
+    return now_ns()
+
+
+async def wait_until(t_ns):
+    if t_ns > now_ns():
+        await Timer(round(t_ns - now_ns()), "ns")
+
+
+async def load_ramp(dut, start_a, end_a):
+    for i in range(1, 11):
+        await Timer(1, "ns")
+        dut.model.iload.value = start_a + (end_a - start_a) * i / 10
+
+
+async def trace_mean(dut, duration_ns, step_ns=10):
+    trace = []
+    for _ in range(int(duration_ns // step_ns)):
+        await Timer(step_ns, "ns")
+        trace.append((now_ns(), float(dut.vout_mean.value)))
+    return trace
+
+
+async def ready_after(dut, t_en, limit_us):
+    if dut.ready.value != 1:
+        remaining = t_en + limit_us * 1000.0 - now_ns()
+        if remaining <= 0:
+            return None
+        await First(RisingEdge(dut.ready), Timer(round(remaining), "ns"))
+    if dut.ready.value != 1:
+        return None
+    return (now_ns() - t_en) / 1000.0
+
+
+def expected_threshold_q(dut):
+    return 4.0 * float(dut.vref_count.value)
+
+
+def threshold_figures(dut):
+    threshold = known(dut.threshold_q)
+    expected = expected_threshold_q(dut)
+    ok = threshold is not None and abs(threshold - expected) <= THRESHOLD_TOLERANCE_Q
+    shown = "x" if threshold is None else f"{threshold}"
+    return f"threshold_q {shown} against {expected:.2f} from f(VREF) (within {THRESHOLD_TOLERANCE_Q})", ok
+
+
+# CALIBRATION
+@cocotb.test()
+async def calibration_threshold(dut):
+    failures = []
+    await start(dut, 2.4, 0.5e-3, 0.0)
+    await RisingEdge(dut.pwr_en)
+    await FallingEdge(dut.clk)
+    figures, ok = threshold_figures(dut)
+    if not report("threshold", figures, ok):
+        failures.append("threshold")
+    settle(failures)
+
+
+# START-UP
+@cocotb.test()
+async def startup(dut):
+    failures = []
+    for vin, iload in STARTUP_CASES:
+        name = case_name("startup", vin, iload)
+        t_en = await start(dut, vin, iload, 0.0)
+        ready_us = await ready_after(dut, t_en, READY_MAX_US + 4.0)
+        mean = float(dut.vout_mean.value)
+        if ready_us is None:
+            ok = False
+            figures = f"VIN {vin:.1f} V {iload * 1e3:g} mA: no READY within {READY_MAX_US + 4.0:g} us"
+        else:
+            ok = ready_us <= READY_MAX_US and BAND_V[0] <= mean <= BAND_V[1]
+            figures = (f"VIN {vin:.1f} V {iload * 1e3:g} mA: READY {ready_us:.2f} us (max {READY_MAX_US:g}), "
+                       f"1.5 us mean {mean:.3f} V then ({BAND_V[0]:.2f} to {BAND_V[1]:.2f})")
+        if not report(name, figures, ok):
+            failures.append(name)
+    settle(failures)
+
+
+# REGULATION
+async def regulation_case(dut, vin, iload, dump=False):
+    name = case_name("regulation", vin, iload)
+    t_en = await start(dut, vin, 0.0, 0.8)
+    toggles = Toggles(dut)
+    await RisingEdge(dut.pwr_en)
+    t_pwr = now_ns()
+    dut.model.iload.value = iload
+    if dump:
+        dut.dump_start.value = 1
+    await wait_until(t_en + REGULATION_END_NS)
+    toggles.stop()
+    window = whole_period_mean(toggles.times, t_pwr + REGULATION_DELAY_NS, REGULATION_SPAN_NS)
+    if window is None:
+        figures = (f"VIN {vin:.1f} V {iload * 1e3:g} mA: no whole toggle periods of "
+                   f"{REGULATION_SPAN_NS / 1000:g} us ({len(toggles.times)} toggles)")
+        return report(name, figures, False), name
+    mean, span = window
+    ok = BAND_V[0] <= mean <= BAND_V[1]
+    figures = (f"VIN {vin:.1f} V {iload * 1e3:g} mA: mean {mean:.4f} V over {span / 1000:.2f} us "
+               f"({BAND_V[0]:.2f} to {BAND_V[1]:.2f})")
+    return report(name, figures, ok), name
+
+
+@cocotb.test()
+async def regulation(dut):
+    failures = []
+    for vin, iload in REGULATION_CASES:
+        ok, name = await regulation_case(dut, vin, iload)
+        if not ok:
+            failures.append(name)
+    settle(failures)
+
+
+# LOAD STEP
+# The step is placed at eight fractions of the last toggle period, so one of them meets
+# VOUT at the bottom of its sawtooth.
+@cocotb.test()
+async def loadstep(dut):
+    failures = []
+    for vin in LOADSTEP_VIN:
+        name = case_name("loadstep", vin)
+        await start(dut, vin, 0.5e-3, 0.0)
+        await Timer(6000, "ns")
+        droop_worst, phase_worst, settle_worst, lost = 0.0, 0, 0.0, []
+        for step in range(8):
+            await dut.phase.value_change
+            t_last = now_ns()
+            await dut.phase.value_change
+            period = now_ns() - t_last
+            await Timer(max(1, round(period * step / 8)), "ns")
+
+            pre_mean = float(dut.vout_mean.value)
+            dut.vout_low.value = 10.0
+            t_step = now_ns()
+            await load_ramp(dut, 0.5e-3, 4e-3)
+            trace = await trace_mean(dut, 2990)
+            droop = (pre_mean - float(dut.vout_low.value)) * 1000.0
+            settle_up = settling_time(trace, t_step, BAND_V)
+
+            t_step = now_ns()
+            await load_ramp(dut, 4e-3, 0.5e-3)
+            trace = await trace_mean(dut, 2990)
+            settle_down = settling_time(trace, t_step, BAND_V)
+
+            if droop > droop_worst:
+                droop_worst, phase_worst = droop, step
+            for direction, settled in (("up", settle_up), ("down", settle_down)):
+                if settled is None:
+                    lost.append(f"{direction} at {step}/8")
+                else:
+                    settle_worst = max(settle_worst, settled)
+        ok = droop_worst <= DROOP_MAX_MV and not lost and settle_worst <= SETTLE_MAX_US
+        figures = (f"VIN {vin:.1f} V 0.5 to 4 mA: droop {droop_worst:.0f} mV at phase {phase_worst}/8 "
+                   f"(max {DROOP_MAX_MV:g}), back in band within {settle_worst:.2f} us (max {SETTLE_MAX_US:g})")
+        if lost:
+            figures += f", out of band 3 us after the step {', '.join(lost)}"
+        if not report(name, figures, ok):
+            failures.append(name)
+    settle(failures)
+
+
+# EN DROPPED
+# Every output and the state that the next calibration and regulation depend on must be
+# back at reset while EN is low. Names are (signal, reset value).
+RESET_OUTPUTS = [("phase", 0), ("pwr_en", 0), ("sel", 0), ("ring_en", 0), ("ready", 0),
+                 ("threshold_q", 0), ("window_count", 0), ("calibrated", 0)]
+RESET_STATE = [("rst_n", 0), ("state", 0), ("timer", 0), ("gray_rise", 0), ("gray_fall", 0),
+               ("rise_sample", 0), ("rise_last", 0), ("fall_sample", 0), ("fall_last", 0),
+               ("earlier_sum", 0), ("integral", 0), ("accumulator", 0), ("approached", 0),
+               ("gap", 15), ("half_packet", 0), ("isolated", 0), ("paced", 0),
+               ("startup_rate", 0), ("mean_sum", 0)]
+HOLD_NS = 1000
+
+
+def not_at_reset(dut):
+    wrong = []
+    for name, reset in RESET_OUTPUTS:
+        value = known(getattr(dut, name))
+        if value != reset:
+            wrong.append(f"{name}={'x' if value is None else value}")
+    for name, reset in RESET_STATE:
+        value = known(getattr(dut.ctrl, name))
+        if value != reset:
+            wrong.append(f"ctrl.{name}={'x' if value is None else value}")
+    for i in range(7):
+        value = known(dut.ctrl.history[i])
+        if value != 0:
+            wrong.append(f"ctrl.history[{i}]={'x' if value is None else value}")
+    return wrong
+
+
+async def drop_and_restart(dut, when, t_en):
+    failures = []
+    reset_name, restart_name = f"reset_in_{when}", f"restart_after_{when}"
+
+    dut.en.value = 0
+    await Timer(5, "ns")
+    wrong = not_at_reset(dut)
+    toggles = Toggles(dut)
+    await Timer(HOLD_NS, "ns")
+    wrong_late = [item for item in not_at_reset(dut) if item not in wrong]
+    toggles.stop()
+    quiet = len(toggles.times) == 0
+    figures = (f"EN low {(now_ns() - t_en) / 1000 - HOLD_NS / 1000:.2f} us after EN: "
+               f"{len(wrong) + len(wrong_late)} signals off reset"
+               + (f" ({', '.join(wrong + wrong_late)})" if wrong or wrong_late else "")
+               + f", {len(toggles.times)} PHASE toggles in {HOLD_NS / 1000:g} us low")
+    if not report(reset_name, figures, not wrong and not wrong_late and quiet):
+        failures.append(reset_name)
+
+    # calibration again from the first clock edge, and READY from there
+    dut.en.value = 1
+    t_en = now_ns()
+    await RisingEdge(dut.clk)
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    selected = dut.sel.value == 1 and dut.ring_en.value == 1 and dut.pwr_en.value == 0
+    await RisingEdge(dut.pwr_en)
+    await FallingEdge(dut.clk)
+    threshold, threshold_ok = threshold_figures(dut)
+    ready_us = await ready_after(dut, t_en, READY_MAX_US)
+    ok = selected and threshold_ok and ready_us is not None
+    figures = (f"SEL to VREF after EN {'yes' if selected else 'no'}, {threshold}, READY "
+               + (f"{ready_us:.2f} us" if ready_us is not None else f"not within {READY_MAX_US:g} us")
+               + f" (max {READY_MAX_US:g})")
+    if not report(restart_name, figures, ok):
+        failures.append(restart_name)
+    return failures, t_en
+
+
+@cocotb.test()
+async def en_dropped(dut):
+    t_en = await start(dut, 2.4, 0.5e-3, 0.0)
+
+    # in the middle of the summed windows, with threshold_q partly summed
+    await wait_until(t_en + 800.0)
+    failures, t_en = await drop_and_restart(dut, "calibration", t_en)
+
+    # regulation, with READY set
+    await wait_until(t_en + 10000.0)
+    more, _ = await drop_and_restart(dut, "regulation", t_en)
+    settle(failures + more)
+
+
+# FAST RING
+# After calibration at VREF the ring is forced to the speed that the flow times, so every
+# cycle holds about 24 edges. The window must count them all and the high count must stop
+# the toggles.
+@cocotb.test()
+async def fast_ring(dut):
+    failures = []
+    t_en = await start(dut, 2.4, 0.5e-3, 0.0)
+    await wait_until(t_en + 5000.0)
+    dut.model.ring_forced_hz.value = FAST_RING_HZ
+    await Timer(300, "ns")
+
+    expected = 2.0 * FAST_RING_HZ * WINDOW_S
+    toggles = Toggles(dut)
+    low, high = 255, 0
+    for _ in range(50):
+        await FallingEdge(dut.clk)
+        count = known(dut.window_count)
+        count = -1 if count is None else count
+        low, high = min(low, count), max(high, count)
+    toggles.stop()
+    dut.model.ring_forced_hz.value = 0.0
+
+    ok = expected - FAST_RING_TOLERANCE <= low and high <= expected + FAST_RING_TOLERANCE
+    figures = (f"{FAST_RING_HZ / 1e6:g} MHz: window_count {low} to {high} over 1 us against "
+               f"{expected:.2f} (within {FAST_RING_TOLERANCE:g})")
+    if not report("fast_ring_count", figures, ok):
+        failures.append("fast_ring_count")
+    figures = f"{FAST_RING_HZ / 1e6:g} MHz: {len(toggles.times)} PHASE toggles in 1 us (max 0)"
+    if not report("fast_ring_quiet", figures, not toggles.times):
+        failures.append("fast_ring_quiet")
+    settle(failures)
+
+
+# ACTIVITY
+# Run on its own with +vcd, so the dump holds this case alone
+@cocotb.test()
+async def regulation_activity(dut):
+    ok, name = await regulation_case(dut, *ACTIVITY_CASE, dump=True)
+    settle([] if ok else [name])
