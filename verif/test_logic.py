@@ -2,7 +2,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
-from vieko.logic_bench import CHECKS
+from vieko.logic_bench import CHECKS, settling_time, whole_period_mean
 
 # LIMITS
 BAND_V = (0.76, 0.84)                  # 1.5 us mean, the specification's 0.80 V within 40 mV
@@ -62,35 +62,6 @@ def known(handle):
     if not value.is_resolvable:
         return None
     return int(value)
-
-
-# MEASUREMENTS
-def whole_period_mean(toggles, start_ns, span_ns):
-    """Mean VOUT over the last even number of toggle intervals that spans at least span_ns
-    and starts no earlier than start_ns. toggles holds (time in ns, VOUT area in V ns)."""
-    last = len(toggles) - 1
-    for first in range(last - 2, -1, -2):
-        if toggles[first][0] < start_ns:
-            break
-        if toggles[last][0] - toggles[first][0] >= span_ns:
-            (t0, a0), (t1, a1) = toggles[first], toggles[last]
-            return (a1 - a0) / (t1 - t0), t1 - t0
-    return None
-
-
-def settling_time(trace, t_step, band):
-    """Time from t_step until the trailing mean last entered the band, 0 if it never left,
-    None if it ends outside. trace holds (time in ns, mean in V)."""
-    low, high = band
-    entry, left = t_step, False
-    for time, mean in trace:
-        if not low <= mean <= high:
-            entry, left = None, True
-        elif entry is None:
-            entry = time
-    if entry is None:
-        return None
-    return (entry - t_step) / 1000.0 if left else 0.0
 
 
 class Toggles:
@@ -276,10 +247,11 @@ async def loadstep(dut):
                 else:
                     settle_worst = max(settle_worst, settled)
         ok = droop_worst <= DROOP_MAX_MV and not lost and settle_worst <= SETTLE_MAX_US
-        figures = (f"VIN {vin:.1f} V 0.5 to 4 mA: droop {droop_worst:.0f} mV at phase {phase_worst}/8 "
-                   f"(max {DROOP_MAX_MV:g}), back in band within {settle_worst:.2f} us (max {SETTLE_MAX_US:g})")
+        figures = f"VIN {vin:.1f} V 0.5 to 4 mA: droop {droop_worst:.0f} mV at phase {phase_worst}/8 (max {DROOP_MAX_MV:g}), "
         if lost:
-            figures += f", out of band 3 us after the step {', '.join(lost)}"
+            figures += f"out of band 3 us after {len(lost)} of 16 steps (first {lost[0]})"
+        else:
+            figures += f"back in band within {settle_worst:.2f} us (max {SETTLE_MAX_US:g})"
         if not report(name, figures, ok):
             failures.append(name)
     settle(failures)

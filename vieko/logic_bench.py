@@ -85,30 +85,65 @@ def parse_reset(text):
 
 
 def parse_results(path, tests):
-    """Names of the failed tests in cocotb's results file. A test that is missing, or that
-    failed otherwise than on its checks, is an error."""
+    """Checks named as failed by the tests in cocotb's results file. A test that is missing,
+    skipped, or that failed otherwise than on its checks, is an error."""
     try:
         tree = ElementTree.parse(path)
     except (OSError, ElementTree.ParseError) as error:
         raise LogicBenchError(f"{path}: cannot read cocotb results ({error})") from error
-    seen, failed = set(), []
+    seen, failed = set(), set()
     for case in tree.getroot().iter("testcase"):
         name = case.get("name")
         if name not in tests:
             raise LogicBenchError(f"{path}: unexpected test {name}")
+        if name in seen:
+            raise LogicBenchError(f"{path}: test {name} reported twice")
         seen.add(name)
-        problems = case.findall("failure") + case.findall("error")
         if case.find("skipped") is not None:
             raise LogicBenchError(f"{path}: test {name} was skipped")
-        for problem in problems:
-            if not (problem.get("message") or "").startswith(SETTLE_MESSAGE):
+        for problem in case.findall("failure") + case.findall("error"):
+            message = (problem.get("message") or "").splitlines()
+            if not message or not message[0].startswith(SETTLE_MESSAGE):
                 raise LogicBenchError(f"{path}: test {name} broke: {problem.get('message')}")
-        if problems:
-            failed.append(name)
+            failed.update(part.strip() for part in message[0][len(SETTLE_MESSAGE):].split(","))
     missing = [name for name in tests if name not in seen]
     if missing:
         raise LogicBenchError(f"{path}: no result for test {', '.join(missing)}")
     return failed
+
+
+# MEASUREMENTS
+def whole_period_mean(toggles, start_ns, span_ns):
+    """Mean VOUT over the last even number of toggle intervals that spans at least span_ns
+    and starts no earlier than start_ns. toggles holds (time in ns, VOUT area in V ns)."""
+    times = [time for time, _ in toggles]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise LogicBenchError("toggle times do not increase")
+    last = len(toggles) - 1
+    for first in range(last - 2, -1, -2):
+        if toggles[first][0] < start_ns:
+            break
+        if toggles[last][0] - toggles[first][0] >= span_ns:
+            (t0, a0), (t1, a1) = toggles[first], toggles[last]
+            return (a1 - a0) / (t1 - t0), t1 - t0
+    return None
+
+
+def settling_time(trace, t_step, band):
+    """Time from t_step until the trailing mean last entered the band, 0 if it never left,
+    None if it ends outside. trace holds (time in ns, mean in V)."""
+    if not trace:
+        raise LogicBenchError("no trailing mean after the step")
+    low, high = band
+    entry, left = t_step, False
+    for time, mean in trace:
+        if not low <= mean <= high:
+            entry, left = None, True
+        elif entry is None:
+            entry = time
+    if entry is None:
+        return None
+    return (entry - t_step) / 1000.0 if left else 0.0
 
 
 # COCOTB
@@ -199,13 +234,14 @@ def bench(work, model=MODEL):
     outputs = run_cocotb(work, model, plusargs)
     text = "\n".join(output for output, _ in outputs.values())
     checks = parse_checks(text)
-    failed_tests = [name for _, failed in outputs.values() for name in failed]
     for line in text.splitlines():
         if CHECK_LINE.match(line):
             print(line, flush=True)
-    failures = sum(1 for ok in checks.values() if not ok)
-    if bool(failures) != bool(failed_tests):
-        raise LogicBenchError(f"{failures} checks failed but tests {failed_tests or 'none'} failed")
+    failed = {name for name, ok in checks.items() if not ok}
+    named = set().union(*(names for _, names in outputs.values()))
+    if failed != named:
+        raise LogicBenchError(f"the check lines fail {sorted(failed)} but the tests name {sorted(named)}")
+    failures = len(failed)
 
     vcd = work / VCD_NAME
     if not vcd.is_file() or "$enddefinitions" not in vcd.read_text(errors="replace")[:100000]:
