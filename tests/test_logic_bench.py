@@ -64,7 +64,7 @@ def test_reset_count_is_read():
     assert logic_bench.parse_reset((CASES / "reset_unknowns.log").read_text()) == 8448
 
 
-@pytest.mark.parametrize("name", ["reset_garbled.log", "reset_missing.log"])
+@pytest.mark.parametrize("name", ["reset_garbled.log", "reset_missing.log", "reset_no_x_start.log"])
 def test_reset_garbled_or_missing_fails(name):
     with pytest.raises(LogicBenchError):
         logic_bench.parse_reset((CASES / name).read_text())
@@ -72,7 +72,8 @@ def test_reset_garbled_or_missing_fails(name):
 
 def test_reset_count_twice_fails():
     with pytest.raises(LogicBenchError):
-        logic_bench.parse_reset("reset_unknowns = 0\nreset_unknowns = 0\n")
+        logic_bench.parse_reset("unknown before the first reset: 94 samples\n"
+                                "reset_unknowns = 0\nreset_unknowns = 0\n")
 
 
 # COCOTB RESULTS

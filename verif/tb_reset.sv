@@ -77,7 +77,7 @@ module tb_reset;
     #95;
     for (int i = 0; i < ENABLES; i++)
       enable();
-    $display("x_before_reset = %0d", x_before_reset);
+    $display("unknown before the first reset: %0d samples", x_before_reset);
     $display("checked %0d samples over %0d enables", samples, ENABLES);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

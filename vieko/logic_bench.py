@@ -42,6 +42,7 @@ SETTLE_MESSAGE = "failed checks:"
 
 CHECK_LINE = re.compile(r"^check (\w+): (.*\S)  (pass|FAIL)$")
 RESET_LINE = re.compile(r"^reset_unknowns = (\S+)$")
+START_LINE = re.compile(r"^unknown before the first reset: (\d+) samples$")
 
 
 class LogicBenchError(Exception):
@@ -72,15 +73,27 @@ def parse_checks(text, expected=CHECKS):
 
 
 def parse_reset(text):
-    values = []
+    """Unknown output samples after EN. The logic must also have started from x, or the
+    test showed nothing about the reset."""
+    values, before = [], []
     for line in text.splitlines():
+        line = line.strip()
         if line.startswith("reset_unknowns"):
-            match = RESET_LINE.match(line.strip())
+            match = RESET_LINE.match(line)
             if not match or not match.group(1).isdigit():
                 raise LogicBenchError(f"garbled reset line: {line!r}")
             values.append(int(match.group(1)))
-    if len(values) != 1:
-        raise LogicBenchError(f"expected one reset_unknowns line, found {len(values)}")
+        elif line.startswith("unknown before"):
+            match = START_LINE.match(line)
+            if not match:
+                raise LogicBenchError(f"garbled reset line: {line!r}")
+            before.append(int(match.group(1)))
+    if len(values) != 1 or len(before) != 1:
+        raise LogicBenchError(f"expected one reset_unknowns line and one unknown-before line, "
+                              f"found {len(values)} and {len(before)}")
+    if before[0] == 0:
+        raise LogicBenchError("no output was unknown before the first reset, so the logic did "
+                              "not start from x")
     return values[0]
 
 
@@ -249,7 +262,7 @@ def bench(work, model=MODEL):
 
     reset_output = run_reset(work, model)
     for line in reset_output.splitlines():
-        if line.startswith(("reset_unknowns", "unknown", "x_before_reset")):
+        if line.startswith(("reset_unknowns", "unknown", "checked")):
             print(line, flush=True)
     unknowns = parse_reset(reset_output)
     return failures, unknowns
