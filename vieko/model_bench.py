@@ -1,0 +1,157 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from vieko import fit, measure, waveform
+from vieko.fit import FitError, ROOT
+
+SOURCES = ("rtl/vieko_ctrl.sv", "model/vieko_model.sv", "model/tb_model.sv")
+COSIM = ROOT / "build" / "rtl" / "vieko_cosim.vvp"
+REGULATION_DECK = ROOT / "benches" / "regulation.sp"
+REGULATION_PERIODS = 2
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def put(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise FitError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# TRANSISTOR REGULATION
+def start_transistor_run(directory, header, netlist):
+    if not COSIM.is_file():
+        raise FitError(f"{COSIM} does not exist; make rtl builds it")
+    directory.mkdir(parents=True, exist_ok=True)
+    fit.write_spiceinit(directory)
+    (directory / "run.sp").write_text(fit.complete_deck(REGULATION_DECK, header, netlist))
+    log = open(directory / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish_transistor_run(process, log, directory, vdd, corner_process, temp):
+    process.wait()
+    log.close()
+    text = (directory / "run.log").read_text(errors="replace")
+    found = fit.ERROR_LINE.search(text)
+    if process.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit status {process.returncode}"
+        raise FitError(f"transistor regulation: {reason} (see {directory / 'run.log'})")
+    post = subprocess.run([sys.executable, "-m", "vieko.post", "regulation", "--dir", str(directory),
+                           "--vdd", str(vdd), "--process", corner_process, "--temp", str(temp)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (directory / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        raise FitError(f"transistor regulation post failed: {post.stderr.strip()}")
+    figures = {name: float(value) for name, value in FIGURE.findall(post.stdout)}
+    if "vout_mean_v" not in figures:
+        raise FitError("transistor regulation post printed no vout_mean_v")
+    return figures
+
+
+# MODEL REGULATION
+def run_model(directory, params, vin, iload):
+    directory.mkdir(parents=True, exist_ok=True)
+    binary = directory / "tb_model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / path) for path in SOURCES]],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise FitError(f"iverilog failed: {compiled.stderr.strip()}")
+    record = directory / "record.txt"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+vin={vin}", f"+iload={iload}",
+                             f"+record={record}"], cwd=directory, capture_output=True, text=True)
+    (directory / "vvp.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise FitError(f"model run failed (see {directory / 'vvp.log'})")
+    return record
+
+
+# Mean over the last whole toggle periods spanning 1.5 us from 2.5 us after PWR_EN, as on transistors
+def model_regulation(record):
+    wave = waveform.read(record, ("time", "vout", "phase", "pwr_en", "energy_vin", "energy_vdd",
+                                  "energy_quiescent", "energy_out"))
+    t = wave["time"]
+    begin = measure.first_rise(t, wave["pwr_en"], 0.5) + measure.REGULATION_DELAY
+    toggles = measure.toggle_times(t, wave["phase"], 0.5)
+    t0, t1 = measure.whole_period_window(toggles, begin, measure.MEAN_SPAN, REGULATION_PERIODS)
+    energy_in = wave["energy_vin"] + wave["energy_vdd"] + wave["energy_quiescent"]
+    start, stop = measure.value_at(t, energy_in, [t0, t1])
+    out_start, out_stop = measure.value_at(t, wave["energy_out"], [t0, t1])
+    pin = (stop - start) / (t1 - t0)
+    pout = (out_stop - out_start) / (t1 - t0)
+    if not pin > 0:
+        raise measure.MeasureError(f"model input power {pin:e} W is not positive")
+    return {"vout_model_v": measure.mean(t, wave["vout"], t0, t1),
+            "ripple_model_mv": 1e3 * measure.ripple_pp(t, wave["vout"], t0, t1),
+            "pin_model_mw": 1e3 * pin,
+            "efficiency_model_pct": 100 * pout / pin}
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m vieko.model_bench")
+    parser.add_argument("--stage", action="store_true", help="packet fit only (the stage bench)")
+    args = parser.parse_args(argv)
+    transistor = None
+    try:
+        environment = {name: fit.environment(f"SIGNOFF_{name}")
+                       for name in ("DIR", "HEADER", "NETLIST", "VDD", "VREF", "CORNER")}
+        directory = Path(environment["DIR"])
+        vdd, vref = float(environment["VDD"]), float(environment["VREF"])
+        header, netlist, corner = environment["HEADER"], environment["NETLIST"], environment["CORNER"]
+
+        if args.stage:
+            values, figures = fit.fit(directory / "fit", header, netlist, vdd, vref, corner, ("packet",), 1)
+            put("cfly_nf", figures["cfly_nf"])
+            put("tau_ns", figures["tau_ns"])
+            put("packet_fit_residual_pct", figures["packet_fit_residual_pct"])
+            put("cpu_s", cpu_seconds())
+            return 0
+
+        vin = float(fit.environment("SIGNOFF_VIN"))
+        iload = float(fit.environment("SIGNOFF_ILOAD"))
+        corner_process = fit.environment("SIGNOFF_PROCESS")
+        temp = float(fit.environment("SIGNOFF_TEMP"))
+
+        # The transistor run is the long one, so it starts first and the fit runs beside it
+        transistor = start_transistor_run(directory / "transistor", header, netlist)
+        values, figures = fit.fit(directory / "fit", header, netlist, vdd, vref, corner, jobs=2)
+        params = directory / "fit" / "params.txt"
+        fit.write_params(params, corner, values)
+        for name, value in figures.items():
+            put(name, value)
+
+        model = model_regulation(run_model(directory / "model", params, vin, iload))
+        for name, value in model.items():
+            put(name, value)
+
+        measured = finish_transistor_run(*transistor, directory / "transistor", vdd, corner_process, temp)
+        transistor = None
+        put("vout_transistor_v", measured["vout_mean_v"])
+        put("ripple_transistor_mv", measured["ripple_mv"])
+        put("vout_error_mv", 1e3 * (model["vout_model_v"] - measured["vout_mean_v"]))
+        put("cpu_s", cpu_seconds())
+    except (FitError, measure.MeasureError, waveform.WaveformError, ValueError, OSError) as error:
+        print(f"model: FAIL: {error}", file=sys.stderr)
+        if transistor is not None:
+            transistor[0].kill()
+            transistor[0].wait()
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
