@@ -128,7 +128,7 @@ def main(argv=None):
 
         # The transistor run is the long one, so it starts first and the fit runs beside it
         transistor = start_transistor_run(directory / "transistor", header, netlist)
-        values, figures = fit.fit(directory / "fit", header, netlist, vdd, vref, corner, jobs=2)
+        values, figures = fit.fit(directory / "fit", header, netlist, vdd, vref, corner, jobs=1)
         params = directory / "fit" / "params.txt"
         fit.write_params(params, corner, values)
         for name, value in figures.items():
