@@ -2,7 +2,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
-from vieko.logic_bench import CHECKS, settling_time, whole_period_mean
+from vieko.logic_bench import CHECKS, FAILED_CHECKS, settling_time, whole_period_mean
 
 # LIMITS
 BAND_V = (0.76, 0.84)                  # 1.5 us mean, the specification's 0.80 V within 40 mV
@@ -13,6 +13,8 @@ THRESHOLD_TOLERANCE_Q = 2              # two ring edges over the four summed win
 FAST_RING_HZ = 606e6                   # the ring clock that the flow times
 FAST_RING_TOLERANCE = 1.0              # counts per window
 WINDOW_S = 160e-9
+CALIBRATION_LIMIT_NS = 5000.0          # EN to PWR_EN, 1.2 us as designed
+TOGGLE_LIMIT_NS = 5000.0
 
 # REGULATION WINDOW
 # As the transistor regulation bench: VOUT precharged to 0.8 V, the load switched on at
@@ -29,7 +31,7 @@ ACTIVITY_CASE = (2.4, 3e-3)
 
 
 def case_name(kind, vin, iload=None):
-    name = f"{kind}_{vin:.1f}v".replace(".", "v", 1)[:-1]
+    name = f"{kind}_{vin:.1f}".replace(".", "v")
     if iload is not None:
         name += f"_{iload * 1e3:g}ma".replace(".", "m")
     return name
@@ -37,20 +39,16 @@ def case_name(kind, vin, iload=None):
 
 # CHECK LINES
 # One line a check, read by vieko.logic_bench: "check NAME: FIGURES  pass" or "...  FAIL".
-failed = []
-
-
+# A test that fails on its checks names them in its assertion, which the runner also reads.
 def report(name, figures, ok):
     if name not in CHECKS:
         raise ValueError(f"check {name} is not in vieko.logic_bench.CHECKS")
     print(f"check {name}: {figures}  {'pass' if ok else 'FAIL'}", flush=True)
-    if not ok:
-        failed.append(name)
     return ok
 
 
-def settle(test_failures):
-    assert not test_failures, f"failed checks: {', '.join(test_failures)}"
+def conclude(failed_checks):
+    assert not failed_checks, f"{FAILED_CHECKS} {', '.join(failed_checks)}"
 
 
 def now_ns():
@@ -128,6 +126,13 @@ async def ready_after(dut, t_en, limit_us):
     return (now_ns() - t_en) / 1000.0
 
 
+# Each wait on the logic is bounded, so a design that never gets there fails the check
+# instead of holding the simulation.
+async def happens(trigger, limit_ns):
+    timer = Timer(round(limit_ns), "ns")
+    return await First(trigger, timer) is not timer
+
+
 def expected_threshold_q(dut):
     return 4.0 * float(dut.vref_count.value)
 
@@ -145,12 +150,14 @@ def threshold_figures(dut):
 async def calibration_threshold(dut):
     failures = []
     await start(dut, 2.4, 0.5e-3, 0.0)
-    await RisingEdge(dut.pwr_en)
-    await FallingEdge(dut.clk)
-    figures, ok = threshold_figures(dut)
+    if await happens(RisingEdge(dut.pwr_en), CALIBRATION_LIMIT_NS):
+        await FallingEdge(dut.clk)
+        figures, ok = threshold_figures(dut)
+    else:
+        figures, ok = f"no PWR_EN within {CALIBRATION_LIMIT_NS / 1000:g} us of EN", False
     if not report("threshold", figures, ok):
         failures.append("threshold")
-    settle(failures)
+    conclude(failures)
 
 
 # START-UP
@@ -171,7 +178,7 @@ async def startup(dut):
                        f"1.5 us mean {mean:.3f} V then ({BAND_V[0]:.2f} to {BAND_V[1]:.2f})")
         if not report(name, figures, ok):
             failures.append(name)
-    settle(failures)
+    conclude(failures)
 
 
 # REGULATION
@@ -179,7 +186,10 @@ async def regulation_case(dut, vin, iload, dump=False):
     name = case_name("regulation", vin, iload)
     t_en = await start(dut, vin, 0.0, 0.8)
     toggles = Toggles(dut)
-    await RisingEdge(dut.pwr_en)
+    if not await happens(RisingEdge(dut.pwr_en), CALIBRATION_LIMIT_NS):
+        toggles.stop()
+        figures = f"VIN {vin:.1f} V {iload * 1e3:g} mA: no PWR_EN within {CALIBRATION_LIMIT_NS / 1000:g} us of EN"
+        return report(name, figures, False), name
     t_pwr = now_ns()
     dut.model.iload.value = iload
     if dump:
@@ -205,7 +215,7 @@ async def regulation(dut):
         ok, name = await regulation_case(dut, vin, iload)
         if not ok:
             failures.append(name)
-    settle(failures)
+    conclude(failures)
 
 
 # LOAD STEP
@@ -220,9 +230,13 @@ async def loadstep(dut):
         await Timer(6000, "ns")
         droop_worst, phase_worst, settle_worst, lost = 0.0, 0, 0.0, []
         for step in range(8):
-            await dut.phase.value_change
+            if not await happens(dut.phase.value_change, TOGGLE_LIMIT_NS):
+                lost.append(f"no toggle before step {step}/8")
+                break
             t_last = now_ns()
-            await dut.phase.value_change
+            if not await happens(dut.phase.value_change, TOGGLE_LIMIT_NS):
+                lost.append(f"no toggle before step {step}/8")
+                break
             period = now_ns() - t_last
             await Timer(max(1, round(period * step / 8)), "ns")
 
@@ -243,18 +257,18 @@ async def loadstep(dut):
                 droop_worst, phase_worst = droop, step
             for direction, settled in (("up", settle_up), ("down", settle_down)):
                 if settled is None:
-                    lost.append(f"{direction} at {step}/8")
+                    lost.append(f"out of band 3 us after the step {direction} at {step}/8")
                 else:
                     settle_worst = max(settle_worst, settled)
         ok = droop_worst <= DROOP_MAX_MV and not lost and settle_worst <= SETTLE_MAX_US
         figures = f"VIN {vin:.1f} V 0.5 to 4 mA: droop {droop_worst:.0f} mV at phase {phase_worst}/8 (max {DROOP_MAX_MV:g}), "
         if lost:
-            figures += f"out of band 3 us after {len(lost)} of 16 steps (first {lost[0]})"
+            figures += f"{len(lost)} misses (first: {lost[0]})"
         else:
             figures += f"back in band within {settle_worst:.2f} us (max {SETTLE_MAX_US:g})"
         if not report(name, figures, ok):
             failures.append(name)
-    settle(failures)
+    conclude(failures)
 
 
 # EN DROPPED
@@ -291,6 +305,7 @@ async def drop_and_restart(dut, when, t_en):
     failures = []
     reset_name, restart_name = f"reset_in_{when}", f"restart_after_{when}"
 
+    t_drop = now_ns()
     dut.en.value = 0
     await Timer(5, "ns")
     wrong = not_at_reset(dut)
@@ -299,7 +314,7 @@ async def drop_and_restart(dut, when, t_en):
     wrong_late = [item for item in not_at_reset(dut) if item not in wrong]
     toggles.stop()
     quiet = len(toggles.times) == 0
-    figures = (f"EN low {(now_ns() - t_en) / 1000 - HOLD_NS / 1000:.2f} us after EN: "
+    figures = (f"EN low {(t_drop - t_en) / 1000:.2f} us after EN: "
                f"{len(wrong) + len(wrong_late)} signals off reset"
                + (f" ({', '.join(wrong + wrong_late)})" if wrong or wrong_late else "")
                + f", {len(toggles.times)} PHASE toggles in {HOLD_NS / 1000:g} us low")
@@ -313,10 +328,13 @@ async def drop_and_restart(dut, when, t_en):
     await RisingEdge(dut.clk)
     await FallingEdge(dut.clk)
     selected = dut.sel.value == 1 and dut.ring_en.value == 1 and dut.pwr_en.value == 0
-    await RisingEdge(dut.pwr_en)
-    await FallingEdge(dut.clk)
-    threshold, threshold_ok = threshold_figures(dut)
-    ready_us = await ready_after(dut, t_en, READY_MAX_US)
+    if await happens(RisingEdge(dut.pwr_en), CALIBRATION_LIMIT_NS):
+        await FallingEdge(dut.clk)
+        threshold, threshold_ok = threshold_figures(dut)
+        ready_us = await ready_after(dut, t_en, READY_MAX_US)
+    else:
+        threshold, threshold_ok = f"no PWR_EN within {CALIBRATION_LIMIT_NS / 1000:g} us", False
+        ready_us = None
     ok = selected and threshold_ok and ready_us is not None
     figures = (f"SEL to VREF after EN {'yes' if selected else 'no'}, {threshold}, READY "
                + (f"{ready_us:.2f} us" if ready_us is not None else f"not within {READY_MAX_US:g} us")
@@ -337,7 +355,7 @@ async def en_dropped(dut):
     # regulation, with READY set
     await wait_until(t_en + 10000.0)
     more, _ = await drop_and_restart(dut, "regulation", t_en)
-    settle(failures + more)
+    conclude(failures + more)
 
 
 # FAST RING
@@ -371,7 +389,7 @@ async def fast_ring(dut):
     figures = f"{FAST_RING_HZ / 1e6:g} MHz: {len(toggles.times)} PHASE toggles in 1 us (max 0)"
     if not report("fast_ring_quiet", figures, not toggles.times):
         failures.append("fast_ring_quiet")
-    settle(failures)
+    conclude(failures)
 
 
 # ACTIVITY
@@ -379,4 +397,4 @@ async def fast_ring(dut):
 @cocotb.test()
 async def regulation_activity(dut):
     ok, name = await regulation_case(dut, *ACTIVITY_CASE, dump=True)
-    settle([] if ok else [name])
+    conclude([] if ok else [name])

@@ -38,7 +38,7 @@ CHECKS = (
 )
 MAIN_TESTS = ("calibration_threshold", "startup", "regulation", "loadstep", "en_dropped", "fast_ring")
 ACTIVITY_TESTS = ("regulation_activity",)
-SETTLE_MESSAGE = "failed checks:"
+FAILED_CHECKS = "failed checks:"
 
 CHECK_LINE = re.compile(r"^check (\w+): (.*\S)  (pass|FAIL)$")
 RESET_LINE = re.compile(r"^reset_unknowns = (\S+)$")
@@ -116,9 +116,9 @@ def parse_results(path, tests):
             raise LogicBenchError(f"{path}: test {name} was skipped")
         for problem in case.findall("failure") + case.findall("error"):
             message = (problem.get("message") or "").splitlines()
-            if not message or not message[0].startswith(SETTLE_MESSAGE):
+            if not message or not message[0].startswith(FAILED_CHECKS):
                 raise LogicBenchError(f"{path}: test {name} broke: {problem.get('message')}")
-            failed.update(part.strip() for part in message[0][len(SETTLE_MESSAGE):].split(","))
+            failed.update(part.strip() for part in message[0][len(FAILED_CHECKS):].split(","))
     missing = [name for name in tests if name not in seen]
     if missing:
         raise LogicBenchError(f"{path}: no result for test {', '.join(missing)}")
@@ -183,6 +183,7 @@ def run_cocotb(work, model, plusargs):
                  defines=MODELS[model]["defines"], hdl_toplevel=TOP, build_dir=build,
                  timescale=("1ns", "1ps"), always=True, log_file=work / "cocotb_build.log")
 
+    (work / VCD_NAME).unlink(missing_ok=True)
     outputs = {}
     for label, tests, extra in (("main", MAIN_TESTS, []),
                                 ("activity", ACTIVITY_TESTS, [f"+vcd={work / VCD_NAME}"])):
@@ -203,12 +204,12 @@ def run_cocotb(work, model, plusargs):
 
 
 # RESET TEST
-def run_reset(work, model):
+def run_reset(work, model, plusargs):
     vvp = work / "tb_reset.vvp"
     defines = [f"-D{name}={value}" for name, value in MODELS[model]["defines"].items()]
     compile_command = ["iverilog", "-g2012", *defines, "-o", str(vvp), str(VERIF / "tb_reset.sv"),
                        str(RTL), str(MODELS[model]["source"])]
-    for command, what in ((compile_command, "iverilog"), (["vvp", "-n", str(vvp)], "vvp")):
+    for command, what in ((compile_command, "iverilog"), (["vvp", "-n", str(vvp), *plusargs], "vvp")):
         try:
             result = subprocess.run(command, cwd=work, capture_output=True, text=True,
                                     timeout=TOOL_TIMEOUT, stdin=subprocess.DEVNULL)
@@ -228,10 +229,17 @@ def run_fit(work):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise LogicBenchError(f"{name} is not set; the fit runs as part of the command bench")
-    result = subprocess.run([sys.executable, "-m", "vieko.fit", "--out", str(out)], cwd=ROOT,
-                            timeout=TOOL_TIMEOUT, stdin=subprocess.DEVNULL)
+    # The fit's own figures stay in its log, so they are not taken as this bench's
+    log = work / "fit.log"
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run([sys.executable, "-m", "vieko.fit", "--out", str(out), "--jobs", "2"],
+                                    cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
+                                    timeout=TOOL_TIMEOUT, stdin=subprocess.DEVNULL)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise LogicBenchError(f"vieko.fit did not run ({error})") from error
     if result.returncode != 0:
-        raise LogicBenchError(f"vieko.fit exited with {result.returncode}")
+        raise LogicBenchError(f"vieko.fit exited with {result.returncode}; see {log}")
     params = out / FIT_PARAMS
     if not params.is_file():
         raise LogicBenchError(f"vieko.fit wrote no {params}")
@@ -260,7 +268,7 @@ def bench(work, model=MODEL):
     if not vcd.is_file() or "$enddefinitions" not in vcd.read_text(errors="replace")[:100000]:
         raise LogicBenchError(f"{vcd} was not written")
 
-    reset_output = run_reset(work, model)
+    reset_output = run_reset(work, model, plusargs)
     for line in reset_output.splitlines():
         if line.startswith(("reset_unknowns", "unknown", "checked")):
             print(line, flush=True)
@@ -271,6 +279,7 @@ def bench(work, model=MODEL):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vieko.logic_bench")
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--model", choices=sorted(MODELS), default=MODEL)
     args = parser.parse_args(argv)
     work = args.out or os.environ.get("SIGNOFF_DIR")
     if not work:
@@ -279,14 +288,14 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        failures, unknowns = bench(Path(work).resolve())
+        failures, unknowns = bench(Path(work).resolve(), args.model)
     except LogicBenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-    print(f"model {MODEL}, CPU {cpu:.1f} s, wall {time.monotonic() - start:.1f} s", flush=True)
+    print(f"model {args.model}, CPU {cpu:.1f} s, wall {time.monotonic() - start:.1f} s", flush=True)
     print(f"failures = {failures}", flush=True)
     print(f"reset_unknowns = {unknowns}", flush=True)
     return 0
