@@ -48,9 +48,19 @@ def write_spiceinit(directory):
     (Path(directory) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# Files included from the project are copied in, because ngspice lowers the case of $ROOT
+# inside them before any substitution.
+def inline_includes(text):
+    lines = []
+    for line in text.splitlines():
+        found = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
+        lines.append(inline_includes((ROOT / found.group(1)).read_text()) if found else line)
+    return "\n".join(lines).replace("$ROOT", str(ROOT))
+
+
 def complete_deck(deck, header, netlist):
     title, _, body = Path(deck).read_text().partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}".replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{inline_includes(body)}\n"
 
 
 def run_deck(name, directory, header, netlist):
