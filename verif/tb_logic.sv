@@ -18,7 +18,8 @@ module tb_logic;
   );
 
   // MODEL
-  // The hand-valued plant at its typical corner stands in until the fitted model is defined
+  // FITTED selects the model fitted from block simulations, which reads +params=PATH. Without
+  // it the hand-valued plant runs at its typical corner.
 `ifdef FITTED
   vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring);
 `else

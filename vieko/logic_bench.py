@@ -18,7 +18,7 @@ TOOL_TIMEOUT = 1800             # s, a hung simulator is a failed bench
 
 # MODEL
 # The fitted model replaces the hand-valued plant by setting MODEL to "fitted"
-MODEL = "plant"
+MODEL = "fitted"
 MODELS = {
     "plant": {"source": ROOT / "model" / "vieko_plant.sv", "defines": {}},
     "fitted": {"source": ROOT / "model" / "vieko_model.sv", "defines": {"FITTED": 1}},
