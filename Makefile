@@ -12,7 +12,7 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
-.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses datasheet clean
+.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses datasheet logic clean
 
 all: rtl layout
 
@@ -24,7 +24,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest matplotlib klayout cocotb
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest matplotlib klayout cocotb==2.1.0
 	touch $@
 
 # LOGIC
