@@ -1,5 +1,8 @@
 * Vieko model fit: capacitance at VOUT from the decap and the power stage
 
+* A net left floating (an open capacitor plate) still gets an operating point through rshunt
+.option rshunt=1e12
+
 * DECAP AT 0.8 V
 Vdecap vdecap 0 dc 0.8 ac 1
 xdec vdecap 0 vout_decap

@@ -2,6 +2,8 @@
 
 .param vin_fit=2.4 vout_fit=0.8
 .option method=gear reltol=1e-4
+* A net left floating (an open capacitor plate) still gets an operating point through rshunt
+.option rshunt=1e12
 
 * SUPPLIES
 Vvin vin 0 {vin_fit}

@@ -1,6 +1,8 @@
 * Vieko model fit: static power of the power path with PWR_EN high and no toggles
 
 .option method=gear reltol=1e-4
+* A net left floating (an open capacitor plate) still gets an operating point through rshunt
+.option rshunt=1e12
 
 * SUPPLIES
 Vvin vin 0 2.0
