@@ -81,8 +81,8 @@ def linestep(rising):
 
 
 def sweep(vin, load):
-    # At 0.1 mA a toggle period is up to several microseconds, so two of them need 20 us
-    stop = 20000.0 if load < 0.3e-3 else 10500.0 if load < 1e-3 and vin > 2.5 else 7500.0
+    # At 0.1 mA and VIN 3.0 V a toggle is 5.6 us apart, so two whole periods need 30 us
+    stop = 30000.0 if load < 0.3e-3 else 10500.0 if load < 1e-3 and vin > 2.5 else 7500.0
     return Scenario(f"sweep_{vin:.1f}_{1e3 * load:g}", [(0.0, vin, load)], stop, 0.8)
 
 
@@ -163,7 +163,8 @@ def records(params, directory, jobs=3):
             failures += 1
             rows.append([f"{phase}", "failed", str(error), ""])
     sections.append("## Load step 0.5 to 4 mA at VIN 2.4 V\n\nThe step starts at each clock cycle of the "
-                    "eight-cycle window in turn.\n\n"
+                    "eight-cycle window in turn. A settling time of 0.00 us means that the 1.5 us mean "
+                    "never left the band.\n\n"
                     + table(["cycle", "droop (mV)", "settling up (us)", "settling down (us)"], rows))
 
     try:
@@ -195,7 +196,7 @@ def records(params, directory, jobs=3):
                 row.append(f"{found['vout_mean_v']:.3f} / {found['efficiency_pct']:.1f}")
             except measure.MeasureError as error:
                 failures += 1
-                row.append("failed")
+                row.append(f"failed: {error}")
         rows.append(row)
     sections.append("## Mean VOUT and efficiency against load\n\nEach cell gives the mean VOUT (V) and the "
                     "efficiency (%) over whole toggle periods from 2.5 us after PWR_EN. The efficiency leaves "
