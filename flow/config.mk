@@ -40,11 +40,11 @@ export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
 # ROUTING
-# Tracks on the cells' own grid; the platform's pitches miss it
+# Tracks on the cells' grid, which the platform's pitches miss
 export MAKE_TRACKS = $(VIEKO_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(VIEKO_FLOW)/fastroute.tcl
 
-# Decap cells next to routed wires broke the rules
+# Filler only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED = 42

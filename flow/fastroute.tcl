@@ -1,5 +1,5 @@
-# Metal2 and Metal3 carry most pin access; less of them in global routing leaves the detailed
-# router fewer shorts to mend
+# Metal2 and Metal3 carry most of the pin access. Taking more of them from global routing
+# leaves the detailed router fewer shorts to mend.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_global_routing_layer_adjustment Metal2 0.6
 set_global_routing_layer_adjustment Metal3 0.45
