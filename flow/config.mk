@@ -10,8 +10,8 @@ export VERILOG_FILES = $(VIEKO_ROOT)/rtl/vieko_ctrl.sv
 export SDC_FILE = $(VIEKO_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Only the four-bit ring counters are fast, and repair sizes them; the speed script
-# mapped the rest to 2,600 cells where area mapping needs about 1,550
+# Only the four-bit ring counters are fast, and repair sizes them. The speed script
+# mapped the module to 2,616 cells, area mapping to 2,011.
 export ABC_AREA = 1
 
 # LIBERTY
