@@ -12,7 +12,7 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
-.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses datasheet logic clean
+.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses datasheet logic flow clean
 
 all: rtl layout
 
@@ -43,6 +43,19 @@ plant: rtl
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_plant.vvp rtl/vieko_ctrl.sv model/vieko_plant.sv model/tb_plant.sv
 	vvp -n build/rtl/tb_plant.vvp
+
+# LOGIC BENCH AND FLOW
+# The cocotb bench and the Icarus reset test run around the model fitted at tt, which signoff
+# gives its netlist; the flow then takes that bench's regulation run as the logic's activity.
+LOGIC_VCD ?= build/logic/spec/logic/tt/regulation.vcd
+
+logic: rtl venv $(GDS)
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/logic
+	$(MAKE) flow LOGIC_VCD=$(LOGIC_VCD)
+
+# OpenROAD on the logic into build/flow; LOGIC_VCD, a regulation run's activity, adds the power figures
+flow: rtl venv
+	flow/run.sh build/flow $(if $(LOGIC_VCD),--vcd $(LOGIC_VCD))
 
 # SENSOR CORE LAYOUT
 # klayout.db with the kit's PCells runs in the EDA Python, which has the klayout module
