@@ -26,7 +26,7 @@ Xring vddring 0 vring en ring ring
 Xload ring_load ring vdd 0 sg13g2_inv_1
 
 .control
-save ring vref_src vdd vvref#branch vvddring#branch
+save ring vring vref_src vdd vvref#branch vvddring#branch
 
 * Results live in the constants plot, because every tran makes a new current plot.
 setplot const
@@ -41,6 +41,7 @@ let vref_v = 0
 let i_vref = 0
 let settle = 30e-9
 let count_low = 0
+let mux_settle_ns = 0
 let i_off = 0
 let p_ring = 0
 let monotonic = 1
@@ -88,6 +89,8 @@ reset
 tran 100p 1.2u
 meas tran tper trig v(ring) val=$&half td=400n rise=1 targ v(ring) val=$&half td=400n rise=5
 let count_low = 2*window*4/tper
+meas tran tfollow when v(vring)=0.46 fall=1
+let mux_settle_ns = 1e9*(tfollow - 4e-9)
 
 * VOUT SWEEP
 * Each point runs for 1.25 times the previous point's period, which is the longer one.
@@ -173,7 +176,7 @@ let ring_off_na = 1e9*i_off
 let ring_uw = 1e6*p_ring
 print ring_mhz ring_mhz_0v45 ring_mhz_0v78 ring_mhz_0v80 ring_mhz_0v82 ring_mhz_1v2 ring_mhz_1v5
 print lsb_mv cal_error_mv fixed_code_error_mv count_ref i_vref_ua
-print ring_uw ring_off_na monotonic
+print ring_uw ring_off_na monotonic mux_settle_ns
 rusage time
 .endc
 
