@@ -31,7 +31,7 @@ The mirror draws VDD current while TAP is high. Its input pair was halved to 0.1
 
 ## Sense mux
 
-The mux is two transmission gates with break-before-make control and 10 um by 10 um of MOS decoupling on VRING. Both paths have the same series gates, so their drop cancels in calibration. Near VOUT 0.45 V at ss and cold the gates barely conduct. The sensor bench prints the time VRING takes to come within 10 mV of VOUT 0.45 V after SEL leaves VREF (mux_settle_ns). On the extracted core it is 198 ns at slow_cold and 35 ns at tt (`signoff sim signoff/vieko.toml sensor --corner slow_cold,tt --samples 0`, commit after 7fa46b1), inside the ten cycles that the logic waits on VOUT before PWR_EN. The schematic took about 300 ns before the core was drawn. At 0.78 V a 20 mV step settles to 1 mV in 2 ns at the same corner.
+The mux is two transmission gates with break-before-make control and 10 um by 10 um of MOS decoupling on VRING. Both paths have the same series gates, so their drop cancels in calibration. Near VOUT 0.45 V at ss and cold the gates barely conduct. The sensor bench prints the time VRING takes to come within 10 mV of VOUT 0.45 V after SEL leaves VREF (mux_settle_ns). On the extracted core it is 198 ns at slow_cold and 35 ns at tt (`signoff sim signoff/vieko.toml sensor --corner slow_cold,tt --samples 0`, commit 1e4b7a6), inside the ten cycles that the logic waits on VOUT before PWR_EN. The schematic took about 300 ns before the core was drawn. At 0.78 V a 20 mV step settles to 1 mV in 2 ns at the same corner.
 
 ## Results
 
