@@ -171,8 +171,8 @@ Third reading
 
 The converter as built was run at cases that no bench ran yet, and its new parts (the fifth
 corner, the drawn sensor core, the fitted model, the logic's flow and power) were read against
-the requirements. Findings 18 and 21 concern parts that are not built yet, and stand on the
-pending list with those parts.
+the requirements. Findings 18 to 21 concerned parts that were built after the reading (the
+flow, the logic's power, CI's time and the fitted model), and name what covers them now.
 
 .. list-table::
    :header-rows: 1
@@ -229,28 +229,32 @@ pending list with those parts.
      - RING at 605 MHz, timed with the slow Liberty and a 5 % derate, misses setup by about
        0.12 ns in the 5-bit Gray counter.
      - high
-     - The ring-domain counters are to be as short as the count allows when the logic goes
-       through the flow.
-     - pending: flow_setup, with the flow
+     - Both ring-domain counters are 4-bit Gray, which hold 15 edges a cycle (750 MHz)
+       against 589 MHz at VRING 1.5 V, fast. The flow times RING at 1.65 ns on both edges.
+     - flow_setup (the flow bench, routed, slow and fast Liberty with the derate); the logic
+       bench counts a 606 MHz ring without a lost edge
    * - 19
      - The logic's 0.2 mW budget cannot hold; the register set alone needs about 0.42 mW.
      - high
      - The budget is 0.5 mW at typical. A cheaper window changes the control law and is later
-       work.
-     - logic_mw in every regulation run; pending: logic_power_budget
+       work. The flow prints the routed netlist's power beside the synthesised estimate.
+     - logic_mw in every regulation run; ``make logic``; pending: logic_power_budget
    * - 20
      - With the fifth corner and the new parts, CI would take 105 to 110 minutes.
      - high
      - fast_hot runs only the efficiency and off-state rows. The own start-up rows name the
-       four corners of the locked startup row. The wall time is recorded with every landing.
+       four corners of the locked startup row. The model is compared at the four other
+       corners, its circuit fault sits on the short fit-only stage bench, and the converter's
+       sign-off takes every core. The wall time is recorded with every landing.
      - the closing note of each landing; pending: longest_run
    * - 21
      - The model's ring curve had no point below 0.78 V, so a line through the band reads a
        negative frequency at 0.45 V.
      - medium
-     - The sensor bench measures 0.45 V as well, and the model is to be fitted from 0.45 to
-       1.5 V.
-     - sensor prints ring_mhz_0v45 at every corner; pending: model
+     - The fit runs the sensor core at ten points from VRING 0.45 to 1.5 V, and the model
+       interpolates between them.
+     - the model bench prints the ring fit's residual at every corner; ``make model``
+       compares one start-up with its transistor run at tt
    * - 22
      - Dummy inverters at the ring's row ends, and the VRING decap drawn in the ring cell,
        would add or move devices against the schematics.
