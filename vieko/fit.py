@@ -131,12 +131,11 @@ def packet_point(wave, vin, vout, vdd):
         raise FitError(f"packet fit at VIN {vin} V, VOUT {vout} V: {len(toggles)} toggles, "
                        f"{PACKET_TOGGLES} expected")
     edges = np.append(toggles, t[-1])
-    span = t[-1] - toggles[0]
     charges = {}
     for name in ("iout", "ivin", "ivdd"):
         static = static_current(t, wave[name], toggles[0])
         charges[name] = interval_charges(t, wave[name], edges) - static * np.diff(edges)
-    return {"vin": vin, "vout": vout, "toggles": toggles, "end": t[-1], "span": span,
+    return {"vin": vin, "vout": vout, "toggles": toggles, "end": t[-1],
             "packets": charges["iout"], "vin_charge": charges["ivin"].sum(),
             "vdd_charge": charges["ivdd"].sum()}
 

@@ -114,7 +114,7 @@ def main(argv=None):
         header, netlist, corner = environment["HEADER"], environment["NETLIST"], environment["CORNER"]
 
         if args.stage:
-            values, figures = fit.fit(directory / "fit", header, netlist, vdd, vref, corner, ("packet",), 1)
+            _, figures = fit.fit(directory / "fit", header, netlist, vdd, vref, corner, ("packet",), 1)
             put("cfly_nf", figures["cfly_nf"])
             put("tau_ns", figures["tau_ns"])
             put("packet_fit_residual_pct", figures["packet_fit_residual_pct"])
