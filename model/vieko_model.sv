@@ -105,6 +105,9 @@ module vieko_model #(
   end
 
   // PIECEWISE-LINEAR TABLES
+  localparam int RING_MHZ = 0, RING_VRING_UA = 1, RING_VDD_UA = 2;
+  localparam int QUIESCENT_UW = 0, QUIESCENT_VOUT_UA = 1;
+
   // Held flat outside the points, except that the ring stops below its lowest point
   function automatic real ring_table(input real v, input int column);
     real x0, x1, y0, y1;
@@ -113,8 +116,8 @@ module vieko_model #(
       if (v <= ring_volts[k] || k == ring_points - 1) begin
         x0 = ring_volts[k - 1];
         x1 = ring_volts[k];
-        y0 = column == 0 ? ring_mhz[k - 1] : column == 1 ? ring_vring_ua[k - 1] : ring_vdd_ua[k - 1];
-        y1 = column == 0 ? ring_mhz[k] : column == 1 ? ring_vring_ua[k] : ring_vdd_ua[k];
+        y0 = column == RING_MHZ ? ring_mhz[k - 1] : column == RING_VRING_UA ? ring_vring_ua[k - 1] : ring_vdd_ua[k - 1];
+        y1 = column == RING_MHZ ? ring_mhz[k] : column == RING_VRING_UA ? ring_vring_ua[k] : ring_vdd_ua[k];
         if (v > x1) return y1;
         return y0 + (y1 - y0) * (v - x0) / (x1 - x0);
       end
@@ -124,13 +127,13 @@ module vieko_model #(
   function automatic real quiescent_table(input real v, input int column);
     real x0, x1, y0, y1;
     if (quiescent_points == 1 || v <= quiescent_vin[0])
-      return column == 0 ? quiescent_uw[0] : quiescent_vout_ua[0];
+      return column == QUIESCENT_UW ? quiescent_uw[0] : quiescent_vout_ua[0];
     for (int k = 1; k < quiescent_points; k++)
       if (v <= quiescent_vin[k] || k == quiescent_points - 1) begin
         x0 = quiescent_vin[k - 1];
         x1 = quiescent_vin[k];
-        y0 = column == 0 ? quiescent_uw[k - 1] : quiescent_vout_ua[k - 1];
-        y1 = column == 0 ? quiescent_uw[k] : quiescent_vout_ua[k];
+        y0 = column == QUIESCENT_UW ? quiescent_uw[k - 1] : quiescent_vout_ua[k - 1];
+        y1 = column == QUIESCENT_UW ? quiescent_uw[k] : quiescent_vout_ua[k];
         if (v > x1) return y1;
         return y0 + (y1 - y0) * (v - x0) / (x1 - x0);
       end
@@ -139,7 +142,7 @@ module vieko_model #(
 
   // count per window = 2 * WINDOW_NS * f(VRING)
   function automatic real ring_frequency(input real v);
-    return 1e6 * ring_table(v, 0);
+    return 1e6 * ring_table(v, RING_MHZ);
   endfunction
 
   task automatic restart(input real v0);
@@ -183,14 +186,14 @@ module vieko_model #(
         dt = STEP_NS * 1e-9;
         vring = sel ? vref : vout;
         ring_hz = !ring_en ? 0.0 : ring_forced_hz > 0.0 ? ring_forced_hz : ring_frequency(vring);
-        ring_sink = ring_en && !sel && ring_hz > 0.0 ? 1e-6 * ring_table(vout, 1) : 0.0;
+        ring_sink = ring_en && !sel && ring_hz > 0.0 ? 1e-6 * ring_table(vout, RING_VRING_UA) : 0.0;
         moved   = pending * settle;
         pending = pending - moved;
         load    = iload * (vout >= 0.5 ? 1.0 : (vout > 0.0 ? vout / 0.5 : 0.0));
-        sink    = load + ring_sink + 1e-6 * quiescent_table(vin, 1);
+        sink    = load + ring_sink + 1e-6 * quiescent_table(vin, QUIESCENT_VOUT_UA);
         energy_out = energy_out + vout * load * dt;
-        if (pwr_en) energy_quiescent = energy_quiescent + 1e-6 * quiescent_table(vin, 0) * dt;
-        if (ring_en && ring_hz > 0.0) energy_vdd = energy_vdd + vdd * 1e-6 * ring_table(vring, 2) * dt;
+        if (pwr_en) energy_quiescent = energy_quiescent + 1e-6 * quiescent_table(vin, QUIESCENT_UW) * dt;
+        if (ring_en && ring_hz > 0.0) energy_vdd = energy_vdd + vdd * 1e-6 * ring_table(vring, RING_VDD_UA) * dt;
         vout    = vout + (moved - sink * dt) / (c_out_nf * 1e-9);
       end
       ring_phase = ring_phase + 2.0 * ring_hz * STEP_NS * 1e-9;
