@@ -12,7 +12,7 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
-.PHONY: all venv rtl plant test typ signoff layout pex corners corners_table mc crossings losses datasheet logic flow clean
+.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings losses datasheet logic flow clean
 
 all: rtl layout
 
@@ -37,12 +37,6 @@ $(COSIM): $(RTL)
 
 $(NETLIST): rtl/vieko_ctrl.sv vieko/logic_power.py | venv
 	$(PYTHON) -m vieko.logic_power $@
-
-# Gains on the real-number plant
-plant: rtl
-	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_plant.vvp rtl/vieko_ctrl.sv model/vieko_plant.sv model/tb_plant.sv
-	vvp -n build/rtl/tb_plant.vvp
 
 # LOGIC BENCH AND FLOW
 # The cocotb bench and the Icarus reset test run around the model fitted at tt, which signoff

@@ -18,15 +18,8 @@ module tb_logic;
   );
 
   // MODEL
-  // FITTED selects the model fitted from block simulations, which reads +params=PATH. Without
-  // it the hand-valued plant runs at its typical corner.
-`ifdef FITTED
+  // Fitted from block simulations; it reads +params=PATH
   vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring);
-`else
-  vieko_plant model (.phase, .pwr_en, .sel, .ring_en, .ring);
-
-  initial model.set_corner(1);
-`endif
 
   // Count per window that the model's ring gives from VREF, both edges
   real vref_count;

@@ -15,11 +15,7 @@ module tb_reset;
     .threshold_q, .window_count, .calibrated
   );
 
-`ifdef FITTED
   vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring);
-`else
-  vieko_plant model (.phase, .pwr_en, .sel, .ring_en, .ring);
-`endif
 
   // CHECK
   // Every output bit is sampled each nanosecond while checking is on. The logic starts from
@@ -68,9 +64,6 @@ module tb_reset;
   endtask
 
   initial begin
-`ifndef FITTED
-    model.set_corner(1);
-`endif
     model.vin = 2.4;
     model.iload = 3e-3;
     model.restart(0.0);

@@ -16,13 +16,7 @@ TEST_MODULE = "test_logic"
 VCD_NAME = "regulation.vcd"
 TOOL_TIMEOUT = 1800             # s, a hung simulator is a failed bench
 
-# MODEL
-# The fitted model replaces the hand-valued plant by setting MODEL to "fitted"
-MODEL = "fitted"
-MODELS = {
-    "plant": {"source": ROOT / "model" / "vieko_plant.sv", "defines": {}},
-    "fitted": {"source": ROOT / "model" / "vieko_model.sv", "defines": {"FITTED": 1}},
-}
+MODEL = ROOT / "model" / "vieko_model.sv"
 FIT_PARAMS = "params.txt"       # written by python -m vieko.fit --out DIR
 
 # Every check of verif/test_logic.py, each reported once a run
@@ -173,14 +167,13 @@ def icarus_runner():
     return IcarusVcd()
 
 
-def run_cocotb(work, model, plusargs):
+def run_cocotb(work, plusargs):
     for path in (VERIF, ROOT):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
     runner = icarus_runner()
     build = work / "cocotb"
-    runner.build(sources=[VERIF / f"{TOP}.sv", RTL, MODELS[model]["source"]],
-                 defines=MODELS[model]["defines"], hdl_toplevel=TOP, build_dir=build,
+    runner.build(sources=[VERIF / f"{TOP}.sv", RTL, MODEL], hdl_toplevel=TOP, build_dir=build,
                  timescale=("1ns", "1ps"), always=True, log_file=work / "cocotb_build.log")
 
     (work / VCD_NAME).unlink(missing_ok=True)
@@ -204,11 +197,9 @@ def run_cocotb(work, model, plusargs):
 
 
 # RESET TEST
-def run_reset(work, model, plusargs):
+def run_reset(work, plusargs):
     vvp = work / "tb_reset.vvp"
-    defines = [f"-D{name}={value}" for name, value in MODELS[model]["defines"].items()]
-    compile_command = ["iverilog", "-g2012", *defines, "-o", str(vvp), str(VERIF / "tb_reset.sv"),
-                       str(RTL), str(MODELS[model]["source"])]
+    compile_command = ["iverilog", "-g2012", "-o", str(vvp), str(VERIF / "tb_reset.sv"), str(RTL), str(MODEL)]
     for command, what in ((compile_command, "iverilog"), (["vvp", "-n", str(vvp), *plusargs], "vvp")):
         try:
             result = subprocess.run(command, cwd=work, capture_output=True, text=True,
@@ -246,13 +237,11 @@ def run_fit(work):
     return params
 
 
-def bench(work, model=MODEL):
+def bench(work):
     work.mkdir(parents=True, exist_ok=True)
-    plusargs = []
-    if model == "fitted":
-        plusargs.append(f"+params={run_fit(work)}")
+    plusargs = [f"+params={run_fit(work)}"]
 
-    outputs = run_cocotb(work, model, plusargs)
+    outputs = run_cocotb(work, plusargs)
     text = "\n".join(output for output, _ in outputs.values())
     checks = parse_checks(text)
     for line in text.splitlines():
@@ -268,7 +257,7 @@ def bench(work, model=MODEL):
     if not vcd.is_file() or "$enddefinitions" not in vcd.read_text(errors="replace")[:100000]:
         raise LogicBenchError(f"{vcd} was not written")
 
-    reset_output = run_reset(work, model, plusargs)
+    reset_output = run_reset(work, plusargs)
     for line in reset_output.splitlines():
         if line.startswith(("reset_unknowns", "unknown", "checked")):
             print(line, flush=True)
@@ -279,7 +268,6 @@ def bench(work, model=MODEL):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vieko.logic_bench")
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--model", choices=sorted(MODELS), default=MODEL)
     args = parser.parse_args(argv)
     work = args.out or os.environ.get("SIGNOFF_DIR")
     if not work:
@@ -288,14 +276,14 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        failures, unknowns = bench(Path(work).resolve(), args.model)
+        failures, unknowns = bench(Path(work).resolve())
     except LogicBenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-    print(f"model {args.model}, CPU {cpu:.1f} s, wall {time.monotonic() - start:.1f} s", flush=True)
+    print(f"CPU {cpu:.1f} s, wall {time.monotonic() - start:.1f} s", flush=True)
     print(f"failures = {failures}", flush=True)
     print(f"reset_unknowns = {unknowns}", flush=True)
     return 0

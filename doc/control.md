@@ -99,9 +99,9 @@ READY is judged on the cycle counts summed over 80 cycles (1.6 us, ten windows),
 
 The first cut used a single outer integral gain of 32. The plant gave 43 degrees of phase margin at slow, VIN 3.0 V and at fast, VIN 2.5 V. A gain of 16 raised every margin above 50 degrees, but the 0.5 to 4 mA step at slow, VIN 2.0 V then took 2.4 us to settle. Splitting the outer gain into 12 and 48 met both. A larger KP moved the crossover into the window delay and lowered the margin.
 
-## Plant results
+## Gains on the hand-valued plant
 
-The real-number plant in model/vieko_plant.sv has hand values per corner (slow, tt, fast) for the flying capacitor, packet settling, driver delay, ring count and count step. `make plant` runs the RTL against it. Every start-up case starts from VOUT = 0 at four loads (0.1, 0.5, 1 and 4 mA). The load step goes from 0.5 to 4 mA and back in 10 ns, placed at eight phases of the toggle period, with the worst kept. "In band" means that the 1.5 us moving mean lies within 0.76 to 0.84 V.
+The gains were set on a real-number plant with hand values per corner (slow, tt, fast) for the flying capacitor, packet settling, driver delay, ring count and count step, before any block was fitted. The plant and its target `make plant` have since given way to the model fitted from block simulations (`make model`, records in doc/model.md), and the figures in this section are the plant's last prints. Every start-up case starts from VOUT = 0 at four loads (0.1, 0.5, 1 and 4 mA). The load step goes from 0.5 to 4 mA and back in 10 ns, placed at eight phases of the toggle period, with the worst kept. "In band" means that the 1.5 us moving mean lies within 0.76 to 0.84 V.
 
 A packet that follows the last one closely is smaller than C_fly (VIN − 2 VOUT), because the flying capacitor has not settled. The plant takes off a share that decays exponentially with the toggle spacing. It is fitted to the transistor stage at VIN 2.0 V with VOUT held at 0.8 V:
 
