@@ -186,3 +186,23 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: the start-up bench stopped the transient when READY crossed 0.6 V, in the middle of the bridge's 50 ps edge, and resumed it to run 2 us more. In the CI run at commit bb75850 the resumed run at fast, VIN 2.0 V, 4 mA failed at 6.91 us ("Timestep too small", node of the PWR_EN buffer), so the row had no value. gear with reltol=1e-4 failed the same way at 6.29 us.
 - Fix: the stop condition watches READY through a 3 kohm, 1 pF filter, so the run stops about 2 ns after the clock edge, once every bridge edge of that cycle has settled. The same point then read 4.45 us to the band and READY at 6.73 us, and every other start-up point was run again with all rows met.
+
+## Fit deck singular with one MIM square left open
+
+- Cause: the planted fault leaves one square's bottom plate on a net that nothing else reaches, and the packet fit at fast then stopped on a singular matrix at its operating point instead of reporting a smaller flying capacitance.
+- Fix: the fit decks set `rshunt=1e12`, which gives such a net a path to ground. The healthy fit at fast read 0.43835 nF with and without it.
+
+## Routed logic with a dense first routing pass
+
+- Cause: the detailed router's first pass on the logic left about 450 Metal2 shorts and spacing violations, and took 308 CPU s to clear them.
+- Fix: the global router keeps 60 % of Metal2 and 45 % of Metal3 free (30 % on the others), and the router now needs 143 CPU s with no violation left.
+
+## Routed logic draws more than the estimate
+
+- Cause: the benches add the logic's power from the synthesised netlist, which has no clock tree. The routed netlist with its two clock trees and the tree builder's dummy loads drew 0.80 mW at typical against 0.46 mW from the same activity (the logic bench's regulation run at tt, VIN 2.4 V, 3 mA).
+- Fix: open. The figure stands beside the estimate in every `make logic` run and on the pending list.
+
+## Sensor figure missing after the first settling run
+
+- Cause: the sensor bench keeps its figures in the constants plot, and the new settling figure was first created in the transient's plot, which the next transient replaced, so the run stopped on a missing vector.
+- Fix: the figure is declared in the constants plot with the others before the first transient.
