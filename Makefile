@@ -12,7 +12,7 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
-.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings losses datasheet logic flow clean
+.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings losses datasheet logic flow model clean
 
 all: rtl layout
 
@@ -50,6 +50,38 @@ logic: rtl venv $(GDS)
 # OpenROAD on the logic into build/flow; LOGIC_VCD, a regulation run's activity, adds the power figures
 flow: rtl venv
 	flow/run.sh build/flow $(if $(LOGIC_VCD),--vcd $(LOGIC_VCD))
+
+# FITTED MODEL
+# The model bench fits the blocks and compares the model's regulation with the transistors' at five
+# corners (fast_hot is the leakage corner, recorded and not judged), and the transistor start-up at tt
+# is the reference for the model's. The model then runs every records case on each corner's fit.
+# The bench runs take about 25 minutes, so they are made again only when their inputs change. The
+# stamp holds their commit and lies beside build/model, because signoff will not write into a
+# folder that holds files of others. A failed bench run still writes it and goes into the page.
+MODEL_CORNERS := tt slow slow_cold fast fast_hot
+MODEL_JOBS ?= 2
+MODEL_RECORD_JOBS ?= 3
+MODEL_STAMP := build/model.made_at
+MODEL_INPUTS := $(RTL) $(GDS) $(CONFIG) signoff/vieko.limits.toml $(wildcard circuits/*.sp) \
+  benches/regulation.sp benches/startup.sp benches/startup.inc benches/converter.inc \
+  model/vieko_model.sv model/tb_model.sv $(wildcard model/fit_*.sp) vieko/fit.py vieko/model_bench.py \
+  vieko/post.py vieko/measure.py
+
+model: $(MODEL_STAMP) venv
+	for corner in $(MODEL_CORNERS); do \
+	  $(PYTHON) -m vieko.model_records run --params build/model/spec/model/$${corner}_iload_0.003_vin_2.4/fit/params.txt \
+	    --out build/model_records/$$corner --jobs $(MODEL_RECORD_JOBS) || true; \
+	done
+	$(PYTHON) -m vieko.model_records page --bench build/model --startup build/model/startup \
+	  --records build/model_records --made-at "$$(cat $(MODEL_STAMP))" --command "make model" \
+	  --page doc/model.md --sweep-png doc/load_sweep.png --ring-png doc/ring_f.png
+
+$(MODEL_STAMP): $(MODEL_INPUTS) | rtl venv
+	$(SIGNOFF) sim $(CONFIG) model --corner $$(echo $(MODEL_CORNERS) | tr ' ' ,) --at vin=2.4 --at iload=0.003 \
+	  -j $(MODEL_JOBS) --out build/model || true
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at vin=2.0 --at iload=0.004 --out build/model/startup || true
+	{ git rev-parse --short HEAD | tr -d '\n'; \
+	  if [ -n "$$(git status --porcelain -- $(filter-out build/%,$(MODEL_INPUTS)))" ]; then echo " with local changes"; else echo; fi; } > $@
 
 # SENSOR CORE LAYOUT
 # klayout.db with the kit's PCells runs in the EDA Python, which has the klayout module

@@ -47,3 +47,180 @@ def test_scenario_with_falling_time_stops_the_bench(tmp_path):
     params.write_text("c_eff_nf 0.4\n")
     with pytest.raises(model_records.FitError, match="time does not rise|no value"):
         model_records.run(binary, params, tmp_path, scenario)
+
+
+# LINE STEP AND START-UP
+def line_wave(dips):
+    t = np.arange(0, 8.1e-6, 1e-9)
+    vout = np.full_like(t, 0.8)
+    for start, stop, depth in dips:
+        vout[(t >= start) & (t < stop)] -= depth
+    return {"time": t, "vout": vout}
+
+
+def test_linestep_known_answer():
+    step = measure.EN_TIME + 1e-9 * (model_records.LINE_AT_NS + 0.1 * model_records.LINE_RAMP_NS)
+    # a dip of 60 mV for exactly 1.5 us after the step, a rise of 30 mV for 0.75 us later on
+    found = model_records.measure_linestep(line_wave([(step + 0.2e-6, step + 1.7e-6, 0.06),
+                                                      (step + 2.5e-6, step + 3.25e-6, -0.03)]))
+    assert found["mean_min_v"] == pytest.approx(0.74, abs=0.5e-3)
+    assert found["mean_max_v"] == pytest.approx(0.815, abs=0.5e-3)
+
+
+def test_linestep_ignores_a_dip_before_the_step():
+    step = measure.EN_TIME + 1e-9 * (model_records.LINE_AT_NS + 0.1 * model_records.LINE_RAMP_NS)
+    found = model_records.measure_linestep(line_wave([(step - 3e-6, step - 0.8e-6, 0.1)]))
+    assert found["mean_min_v"] == pytest.approx(0.8, abs=0.5e-3)
+
+
+def startup_wave(ready_at=None):
+    t = np.arange(0, 12.1e-6, 1e-9)
+    vout = np.where(t >= measure.EN_TIME + 2e-6, 0.8, 0.0)
+    vout[(t >= 4e-6) & (t < 4.1e-6)] = 0.85
+    ready = np.zeros_like(t) if ready_at is None else (t >= measure.EN_TIME + ready_at).astype(float)
+    return {"time": t, "vout": vout, "ready": ready}
+
+
+def test_startup_known_answer():
+    found = model_records.measure_startup(startup_wave(ready_at=5e-6))
+    # the centred 1.5 us mean of a step at 2 us reaches 0.76 V at 2 + 1.425 - 0.75 us
+    assert found["t_inband_us"] == pytest.approx(2.675, abs=0.01)
+    assert found["ready_us"] == pytest.approx(5.0, abs=0.002)
+    assert found["vout_peak_v"] == pytest.approx(0.85)
+
+
+def test_startup_without_ready_is_nan():
+    assert np.isnan(model_records.measure_startup(startup_wave())["ready_us"])
+
+
+# WORST AND LIMITS
+def test_worst_in_both_orders():
+    assert model_records.worst([3.0, None, 7.0, 5.0]) == 2
+    assert model_records.worst([7.0, 3.0, None, 5.0]) == 0
+    assert model_records.worst([5.0, 5.0]) == 0
+    with pytest.raises(model_records.records.RecordError):
+        model_records.worst([None, float("nan")])
+
+
+def test_limits():
+    assert model_records.over(150.1, 150) and not model_records.over(149.9, 150)
+    assert model_records.over(float("nan"), 150)
+    assert model_records.band_miss(0.759, 0.80) and model_records.band_miss(0.78, 0.841)
+    assert not model_records.band_miss(0.761, 0.839)
+
+
+# PAGE
+def corner_records(**cases):
+    return {"commit": "abc1234", "cases": cases}
+
+
+def page_for(cases, corner="slow"):
+    return model_records.Page({corner: corner_records(**cases)})
+
+
+def test_loadstep_rows_mark_the_worst_and_the_miss():
+    cases = {f"loadstep_2.0_{k}": {"droop_mv": 100.0 + k, "settle_up_us": 0.5, "settle_down_us": 0.0}
+             for k in range(8)}
+    cases["loadstep_2.0_3"] = {"droop_mv": 151.0, "settle_up_us": 0.4, "settle_down_us": 2.1}
+    cases["loadstep_3.0_5"] = {"error": "model run failed"}
+    page = page_for(cases)
+    text = page.loadstep()
+    assert "**151**" in text and "151 at cycle 3, missed" in text and "2.10 at cycle 3, missed" in text
+    assert any("droop 151 mV at cycle 3" in miss for miss in page.misses)
+    assert any("settling 2.10 us at cycle 3" in miss for miss in page.misses)
+    assert any("VIN 3.0 V, cycle 5: model run failed" in miss for miss in page.misses)
+    assert any("VIN 3.0 V, cycle 0: case not run" in miss for miss in page.misses)
+
+
+def test_light_startup_judged():
+    page = page_for({"startup_2.0_0.1": {"t_inband_us": 8.5, "ready_us": 6.0, "vout_peak_v": 0.85},
+                     "startup_3.0_0.1": {"t_inband_us": 3.0, "ready_us": float("nan"), "vout_peak_v": 0.83}},
+                    corner="fast")
+    page.light_startup()
+    assert page.misses == ["light-load start-up at fast, VIN 2.0 V: in band at 8.50 us, limit 8 us",
+                           "light-load start-up at fast, VIN 3.0 V: READY never rose"]
+
+
+def test_logic_power_added_at_tt():
+    page = page_for({"sweep_2.0_4": {"vout_mean_v": 0.8, "efficiency_pct": 64.0},
+                     "sweep_2.0_0.1": {"vout_mean_v": 0.8, "efficiency_pct": 50.0}}, corner="tt")
+    # 3.2 mW out of 5 mW, then of 5.5 mW; 0.08 mW out of 0.16 mW, then of 0.66 mW
+    assert "from 64.0 to 58.2 % at 4 mA and from 50.0 to 12.1 % at 0.1 mA" in page.with_logic()
+
+
+def test_linestep_rows_judged():
+    page = page_for({"linestep_rise_0.5": {"mean_min_v": 0.79, "mean_max_v": 0.81},
+                     "linestep_fall_0.5": {"mean_min_v": 0.78, "mean_max_v": 0.80},
+                     "linestep_rise_4": {"mean_min_v": 0.79, "mean_max_v": 0.845},
+                     "linestep_fall_4": {"mean_min_v": 0.753, "mean_max_v": 0.80}})
+    page.linestep()
+    assert len(page.misses) == 2
+    assert page.misses[0].startswith("line step 2.0 to 3.0 V at slow, 4 mA")
+    assert page.misses[1].startswith("line step 3.0 to 2.0 V at slow, 4 mA: 1.5 us mean from 0.753")
+
+
+def bench_run(root, corner, text):
+    folder = root / "spec" / "model" / f"{corner}_iload_0.003_vin_2.4"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    return folder
+
+
+def test_agreement_judged_except_at_the_leakage_corner(tmp_path):
+    figures = "model.vout_model_v = 0.81\nmodel.vout_transistor_v = 0.794\nmodel.vout_error_mv = 16\n"
+    for corner in ("slow", "fast_hot"):
+        bench_run(tmp_path, corner, figures)
+    bench_run(tmp_path, "tt", "model.vout_model_v = 0.8\nmodel: FAIL: transistor regulation post failed\n")
+    page = model_records.Page({corner: corner_records() for corner in ("tt", "slow", "fast_hot", "fast")})
+    text = model_records.agreement_section(model_records.model_runs(tmp_path), page)
+    assert "| slow | 0.8100 | 0.7940 | 16.0 | missed |" in text
+    assert "| fast_hot | 0.8100 | 0.7940 | 16.0 | not judged |" in text
+    assert page.misses == ["model bench at tt: transistor regulation post failed",
+                           "model agreement at tt: no vout_error_mv",
+                           "model agreement at slow: 16.0 mV, limit ±15 mV",
+                           "model bench at fast: no run folder"]
+
+
+def test_bench_log_without_figures_fails(tmp_path):
+    folder = bench_run(tmp_path, "tt", "ngspice said nothing useful\n")
+    with pytest.raises(model_records.records.RecordError, match="no figures"):
+        model_records.bench_figures(folder)
+    with pytest.raises(model_records.records.RecordError, match="cannot read"):
+        model_records.bench_figures(tmp_path / "absent")
+
+
+def test_transistor_startup_needs_every_figure(tmp_path):
+    folder = tmp_path / "spec" / "startup" / "tt_iload_0.004_vin_2.0"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("t_inband_us = 3.5\nvout_peak_v = 0.86\nstartup: FAIL: READY never rose\n")
+    with pytest.raises(model_records.records.RecordError, match="no ready_us.*READY never rose"):
+        model_records.transistor_startup(tmp_path)
+    (folder / "post.log").write_text("t_inband_us = 3.5\nvout_peak_v = 0.86\nready_us = 6.2\n")
+    assert model_records.transistor_startup(tmp_path)[2]["ready_us"] == 6.2
+
+
+def test_ring_points_from_params(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("# fitted\nring_points 2\nring_volts_0 0.45\nring_mhz_0 34\nring_volts_1 1.5\nring_mhz_1 400\n")
+    volts, hertz = model_records.ring_points(params)
+    assert list(volts) == [0.45, 1.5] and list(hertz) == [34e6, 400e6]
+    params.write_text("ring_points 2\nring_volts_0 0.45\nring_mhz_0 34\nring_volts_1 1.5\n")
+    with pytest.raises(model_records.records.RecordError, match="ring_mhz_1"):
+        model_records.ring_points(params)
+    params.write_text("ring_points 2\nring_volts_0 0.45 V\n")
+    with pytest.raises(model_records.records.RecordError, match="unreadable"):
+        model_records.ring_points(params)
+
+
+def test_page_keeps_corners_without_records(tmp_path):
+    bench_run(tmp_path / "bench", "tt", "model.vout_error_mv = 1\n")
+    (tmp_path / "records" / "tt").mkdir(parents=True)
+    (tmp_path / "records" / "tt" / model_records.RECORD_FILE).write_text("{not json")
+    text, page = model_records.page_text(tmp_path / "bench", tmp_path / "records", tmp_path / "startup",
+                                         "make model", "abc1234")
+    assert "cases failed:" in text
+    assert any(miss.startswith("every model case at tt: ") for miss in page.misses)
+    assert not any("cycle" in miss for miss in page.misses)
+    assert "| tt | 2.0 | failed | failed |" in text
+    assert any(miss.startswith("transistor start-up at tt") for miss in page.misses)
+    assert text.count("| fast_hot |") >= 4
