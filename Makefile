@@ -67,14 +67,18 @@ MODEL_INPUTS := $(RTL) $(GDS) $(CONFIG) signoff/vieko.limits.toml $(wildcard cir
   model/vieko_model.sv model/tb_model.sv $(wildcard model/fit_*.sp) vieko/fit.py vieko/model_bench.py \
   vieko/post.py vieko/measure.py
 
-model: $(MODEL_STAMP) venv
-	for corner in $(MODEL_CORNERS); do \
-	  $(PYTHON) -m vieko.model_records run --params build/model/spec/model/$${corner}_iload_0.003_vin_2.4/fit/params.txt \
-	    --out build/model_records/$$corner --jobs $(MODEL_RECORD_JOBS) || true; \
-	done
+MODEL_RECORDS := $(MODEL_CORNERS:%=build/model_records/%/records.json)
+
+model: $(MODEL_RECORDS) venv
 	$(PYTHON) -m vieko.model_records page --bench build/model --startup build/model/startup \
 	  --records build/model_records --made-at "$$(cat $(MODEL_STAMP))" --command "make model" \
 	  --page doc/model.md --sweep-png doc/load_sweep.png --ring-png doc/ring_f.png
+
+# A corner whose fit failed writes no records, so the page lists it and the next make tries it again
+build/model_records/%/records.json: $(MODEL_STAMP) $(RTL) model/vieko_model.sv model/tb_scenario.sv \
+  vieko/model_records.py vieko/measure.py | venv
+	$(PYTHON) -m vieko.model_records run --params build/model/spec/model/$*_iload_0.003_vin_2.4/fit/params.txt \
+	  --out $(dir $@) --jobs $(MODEL_RECORD_JOBS) || true
 
 $(MODEL_STAMP): $(MODEL_INPUTS) | rtl venv
 	$(SIGNOFF) sim $(CONFIG) model --corner $$(echo $(MODEL_CORNERS) | tr ' ' ,) --at vin=2.4 --at iload=0.003 \

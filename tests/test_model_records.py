@@ -49,6 +49,17 @@ def test_scenario_with_falling_time_stops_the_bench(tmp_path):
         model_records.run(binary, params, tmp_path, scenario)
 
 
+def test_bench_runs_from_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = model_records.Path("runs")
+    folder.mkdir()
+    binary = model_records.compile_bench(folder)
+    model_records.Path("params.txt").write_text("c_eff_nf 0.4\n")
+    scenario = model_records.Scenario("bad", [(0.0, 2.4, 1e-3), (0.0, 2.4, 2e-3)], 500.0, 0.8)
+    with pytest.raises(model_records.FitError, match="time does not rise|no value"):
+        model_records.run(binary, "params.txt", folder, scenario)
+
+
 # LINE STEP AND START-UP
 def line_wave(dips):
     t = np.arange(0, 8.1e-6, 1e-9)

@@ -75,11 +75,13 @@ def compile_bench(directory):
     return binary
 
 
+# vvp runs in the run folder, so every path it is given is absolute
 def run(binary, params, directory, scenario):
-    stimulus = Path(directory) / f"{scenario.name}.stim"
-    record = Path(directory) / f"{scenario.name}.txt"
+    directory, binary = Path(directory).resolve(), Path(binary).resolve()
+    stimulus = directory / f"{scenario.name}.stim"
+    record = directory / f"{scenario.name}.txt"
     stimulus.write_text("".join(f"{t:.3f} {vin:.4f} {load:.6e}\n" for t, vin, load in scenario.rows))
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+stimulus={stimulus}",
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={Path(params).resolve()}", f"+stimulus={stimulus}",
                              f"+record={record}", f"+vout0={scenario.vout0}", f"+stop={scenario.stop_ns}"],
                             cwd=directory, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
