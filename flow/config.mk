@@ -29,10 +29,14 @@ export CORE_AREA = 20 20 240 240
 export PLACE_DENSITY = 0.60
 
 # CLOCK TREE
-# Liberty limits every net to fanout 8, the clock nets too
-export CTS_CLUSTER_SIZE = 8
-export CTS_CLUSTER_DIAMETER = 50
-export CTS_BUF_DISTANCE = 100
+# The smallest buffer on every level and no dummy loads, because the trees built from
+# sg13g2_buf_8 and sg13g2_buf_16 took a third of the routed power. CTS_ARGS replaces
+# the flow's own arguments, so the cluster settings are repeated here.
+# Liberty limits every net to fanout 8, the clock nets too. At 90 um the root drives
+# four buffers, while 130 um and more leave it with 16 or 32 leaves.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+	-sink_clustering_size 8 -sink_clustering_max_diameter 50 \
+	-distance_between_buffers 90 -buf_list sg13g2_buf_1 -dont_use_dummy_load
 
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.10
