@@ -199,8 +199,8 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 ## Routed logic draws more than the estimate
 
-- Cause: the benches add the logic's power from the synthesised netlist, which has no clock tree. The routed netlist with its two clock trees and the tree builder's dummy loads drew 0.80 mW at typical against 0.46 mW from the same activity (the logic bench's regulation run at tt, VIN 2.4 V, 3 mA).
-- Fix: open. The figure stands beside the estimate in every `make logic` run and on the pending list.
+- Cause: the benches add the logic's power from the synthesised netlist, which has no clock tree. The routed netlist drew 0.80 mW at typical against 0.46 mW from the same activity (the logic bench's regulation run at tt, VIN 2.4 V, 3 mA), because the tree builder made both clock trees of sg13g2_buf_8 and sg13g2_buf_16.
+- Fix: the trees are built of sg13g2_buf_1 only, without dummy loads, which brought the routed logic to 0.57 mW with the slack still positive at both corners. The 0.11 mW left is the clock wire and buffers, which the estimate leaves out; it stands on the pending list.
 
 ## Sensor figure missing after the first settling run
 
