@@ -87,3 +87,33 @@ def test_record_needs_a_verdict(tmp_path):
         datasheet.record(tmp_path, "abc1234")
     (tmp_path / "report.json").write_text('{"verdict": "PASS"}')
     assert "verdict SIGNOFF PASS" in datasheet.record(tmp_path, "abc1234").splitlines()[0]
+
+
+# SHUTDOWN CURRENT
+def powerup_run(tmp_path, folders):
+    for name, text in folders.items():
+        folder = tmp_path / "spec" / "powerup" / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_shutdown_figures_are_recorded_with_their_point(tmp_path):
+    run = powerup_run(tmp_path, {"fast_vin_3.0": "shutdown_vin_ua = 3.1\nshutdown_vdd_ua = 0.2\n"})
+    assert datasheet.printed(run) == ["shutdown_vin_ua,fast vin=3.0,3.1,uA,schematic",
+                                      "shutdown_vdd_ua,fast vin=3.0,0.2,uA,schematic"]
+
+
+@pytest.mark.parametrize("order", [("fast_vin_3.0", "tt_vin_3.0"), ("tt_vin_3.0", "fast_vin_3.0")])
+def test_shutdown_text_takes_the_highest(tmp_path, order):
+    logs = {"fast_vin_3.0": "shutdown_vin_ua = 7.5\n", "tt_vin_3.0": "shutdown_vin_ua = 3.6\n"}
+    run = powerup_run(tmp_path, {name: logs[name] for name in order})
+    values = write(tmp_path, "row,where,value,unit\n" + "\n".join(datasheet.printed(run)) + "\n")
+    text = datasheet.shutdown_text([values])
+    assert "7.5 uA from VIN (fast vin=3.0)" in text
+
+
+def test_missing_powerup_log_fails(tmp_path):
+    (tmp_path / "spec" / "powerup" / "tt_vin_3.0").mkdir(parents=True)
+    with pytest.raises(DatasheetError):
+        datasheet.printed(tmp_path)
