@@ -23,7 +23,7 @@ We read the SystemVerilog directly through the flow's slang front end (SYNTH_HDL
 | clk | clk | 20 ns (50 MHz) | rising |
 | ring | ring | 1.65 ns (606 MHz) | rising and falling |
 
-The ring period is the fastest case of the plant's ring (606 MHz), above the 589 MHz that the sensor bench gives at VRING 1.5 V, fast. Each ring edge clocks its own 4-bit Gray counter, and no path runs from one edge to the other, so the duty cycle only enters the pulse-width check. Both clocks have 50 ps of uncertainty.
+The ring's 606 MHz lies above the 589 MHz that the sensor bench gives at VRING 1.5 V, fast, and the logic bench counts a 606 MHz ring without a lost edge. Each ring edge clocks its own 4-bit Gray counter, and no path runs from one edge to the other, so the duty cycle only enters the pulse-width check. Both clocks have 50 ps of uncertainty.
 
 The two domains meet only where the Gray counts are sampled on CLK. A count moves once per ring period, so all its bits must reach the sample registers within one ring period of each other. We bound every path from a ring register to a CLK register by set_max_delay 1.65 -ignore_clock_latency and drop its hold check. The maximum delay bounds the skew between bits from above, because the shortest path cannot be negative. The exceptions name the registers (all_registers -clock) rather than the ring clock, because OpenSTA drops the pulse-width checks of a clock that an exception starts from.
 
