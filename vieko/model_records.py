@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vieko import measure, records, waveform
+from vieko import curves, measure, records, waveform
 from vieko.fit import ROOT, FitError
 
 SOURCES = ("rtl/vieko_ctrl.sv", "model/vieko_model.sv", "model/tb_scenario.sv")
@@ -601,18 +601,8 @@ def page_text(bench_out, records_out, startup_out, command, made_at):
 
 
 # CURVES
-def pyplot():
-    try:
-        import matplotlib
-    except ImportError:
-        raise RuntimeError("matplotlib is not installed (pip install matplotlib)") from None
-    matplotlib.use("Agg")
-    from matplotlib import pyplot as plt
-    return plt
-
-
 def ring_curve(bench_out, png, made_at):
-    plt = pyplot()
+    plt = curves.pyplot()
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     runs = model_runs(bench_out)
     drawn = 0
@@ -638,7 +628,7 @@ def ring_curve(bench_out, png, made_at):
 
 def sweep_curve(records_out, png, corner="tt"):
     data = read_records(Path(records_out) / corner / RECORD_FILE)
-    plt = pyplot()
+    plt = curves.pyplot()
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
     for vin in SWEEP_VIN:
         points = [(1e3 * load, data["cases"].get(f"sweep_{vin:.1f}_{1e3 * load:g}", {})) for load in SWEEP_LOAD]
