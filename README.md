@@ -101,7 +101,7 @@ at 4 mA (9.5 to 12.5 us) VOUT dips to about 0.75 V and the toggles are dense.
 ## Set-up
 
 A fresh clone needs nothing typed beyond the two commands below. make creates its own Python
-environment in `build/venv` (numpy, pytest, matplotlib and klayout from PyPI), compiles the logic
+environment in `build/venv` (numpy, pytest, matplotlib, klayout and cocotb from PyPI), compiles the logic
 for co-simulation, synthesises it for the power estimate, and draws the sensor core, as each
 target needs them.
 
@@ -111,8 +111,9 @@ make typ VIN=2.4 LOAD=3m
 ```
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang,
-OpenSTA (`sta`), Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2
-PDK under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off tool.
+OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout
+with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, and
+`signoff`, the project's sign-off tool.
 
 ## Use
 
@@ -137,8 +138,11 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Documents
 
+- `doc/datasheet.md`: pins, operating conditions, every row's worst figure with its run and margin, and the main curves
 - `doc/design_review.rst`: the faults found in the plan, their fixes and what covers them
-- `doc/control.md`: the control law, its gains and the plant results
+- `doc/control.md`: the control law, its gains and the hand-valued plant they were set on
+- `doc/model.md`: the fitted model's agreement with the transistors and its long records (`make model`)
+- `doc/flow.md`: the logic's OpenROAD flow, its constraints, timing and routed power
 - `doc/sensor.md`: the sensor core, its layout and its mismatch
 - `doc/corners.md`, `doc/crossings.md`, `doc/losses.md`: generated records of `make corners`, `make crossings` and `make losses`
 - `doc/failures.md`: design failures met, with cause and fix
