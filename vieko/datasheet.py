@@ -52,13 +52,16 @@ RECORD_PAGES = [
 ]
 
 PLOTS = [
-    ("Efficiency and mean VOUT against load (model)", "load_sweep.png"),
-    ("Start-up (transistors)", "startup.png"),
-    ("Load step (transistors)", "loadstep.png"),
-    ("Ring frequency against VRING at each corner (fit of the extracted core)", "ring_f.png"),
-    ("Where the power goes at VIN 2.0 V, 4 mA", "losses.png"),
-    ("Sense mux, drawn", "sense_mux_layout.png"),
-    ("Ring, drawn", "ring_layout.png"),
+    ("Efficiency and mean VOUT against load at tt (fitted model, make model; the logic's power left out)",
+     "load_sweep.png"),
+    ("Start-up at tt, VIN 2.0 V, 4 mA (schematic converter with the extracted sensor core, the sign-off run above)",
+     "startup.png"),
+    ("Load step at tt, VIN 2.0 V (schematic converter with the extracted sensor core, the sign-off run above)",
+     "loadstep.png"),
+    ("Ring frequency against VRING at each corner (fitted points of the extracted core, make model)", "ring_f.png"),
+    ("Where the power goes at VIN 2.0 V, 4 mA (schematic power path, make losses)", "losses.png"),
+    ("Sense mux (layout, make layout)", "sense_mux_layout.png"),
+    ("Ring (layout, make layout)", "ring_layout.png"),
 ]
 
 
@@ -255,6 +258,11 @@ def page(specs, values, pending, records, doc):
     if unmet:
         lines += ["## Limits not met", ""]
         lines += [f"- {name}: {figure}. {reason}".rstrip() for name, figure, reason in unmet]
+        lines.append("")
+    others = [(key, reason) for key, reason in pending.items() if key not in specs]
+    if others:
+        lines += ["## Open items", "", "Budgets, aims and model figures on the pending list, beside the rows:", ""]
+        lines += [f"- {key}: {reason}" for key, reason in others]
         lines.append("")
     lines += ["## Shutdown current", "", shutdown_text(records), ""]
     lines += ["## Records", "", "| Record | Page | Runs |", "|---|---|---|"]

@@ -32,60 +32,62 @@ Vieko is a 2:1 series-parallel switched-capacitor converter in IHP SG13G2 that h
 
 Every row of the sign-off, with its worst figure over the corners and loads that the row names and its margin to the limit. A negative margin is a missed limit. The figures come from these runs:
 
-- the sign-off run in vieko at commit bb75850, verdict SIGNOFF FAIL
-- the sign-off run in sensor_core at commit bb75850, verdict SIGNOFF PASS
+- the sign-off run in vieko at commit 449351e, verdict SIGNOFF PASS
+- the sign-off run in sensor_core at commit 449351e, verdict SIGNOFF PASS
 
 | Row | Limit | Worst | Unit | Where | Margin | From | Status |
 |---|---|---|---|---|---|---|---|
 | vout_mean | ≥ 0.76, ≤ 0.84 | 0.7903 | V | slow iload=0.0005 vin=2.0 | 0.03031 | schematic converter with the extracted sensor core | met |
 | ripple | ≤ 80 | 70.57 | mV | fast iload=0.004 vin=3.0 | 9.425 | schematic converter with the extracted sensor core | met |
-| efficiency | ≥ 55 | 57.33 | % | fast_hot iload=0.004 vin=2.0 | 2.331 | schematic converter with the extracted sensor core | met |
-| efficiency_stretch (stretch) | ≥ 65 | 60.71 | % | tt iload=0.004 vin=2.0 | -4.29 | schematic converter with the extracted sensor core | missed |
-| startup | ≤ 8 | | us | | | schematic converter with the extracted sensor core | not measured |
+| efficiency | ≥ 55 | 57.86 | % | fast_hot iload=0.004 vin=2.0 | 2.86 | schematic converter with the extracted sensor core | met |
+| efficiency_stretch (stretch) | ≥ 65 | 61.16 | % | tt iload=0.004 vin=2.0 | -3.844 | schematic converter with the extracted sensor core | missed |
+| startup | ≤ 8 | 4.448 | us | fast iload=0.004 vin=2.0 | 3.552 | schematic converter with the extracted sensor core | met |
 | powerup_off | ≤ 100 | 42.35 | mV | fast vin=3.0 | 57.65 | schematic converter with the extracted sensor core | met |
 | droop | ≤ 150 | 108.2 | mV | slow vin=3.0 | 41.79 | schematic converter with the extracted sensor core | met |
 | droop_stretch (stretch) | ≤ 100 | 95.2 | mV | tt vin=3.0 | 4.799 | schematic converter with the extracted sensor core | met |
 | loop_settle | ≤ 2 | 0.9386 | us | slow vin=2.0 | 1.061 | schematic converter with the extracted sensor core | met |
-| light_load_power | ≤ 1 | 0.6777 | mW | tt iload=0.0001 vin=2.4 | 0.3223 | schematic converter with the extracted sensor core | met |
+| light_load_power | ≤ 1 | 0.6389 | mW | tt iload=0.0001 vin=2.4 | 0.3611 | schematic converter with the extracted sensor core | met |
 | ring_speed | ≤ 400 | 273.4 | MHz | fast | 126.6 | extracted sensor core | met |
 | count_lsb | ≤ 15 | 10.06 | mV | slow | 4.936 | extracted sensor core | met |
 | sensor_mismatch | ≥ -5, ≤ 5 | -1.821 | mV | tt sample 2 | 3.179 | extracted sensor core | met |
 | sensor_fixed_code (stretch) | reported | -8.144 to 9.172 | mV | tt sample 5; tt sample 1 | | extracted sensor core | reported |
 | typical_run | ≤ 40 | 8.733 | mV | tt iload=0.003 vin=2.4 | 31.27 | schematic converter with the extracted sensor core | met |
-| model_agreement | ≥ -15, ≤ 15 | | mV | | | fitted model against the schematic converter | pending |
-| logic_bench | ≤ 0 | |  | | | RTL with the fitted model | pending |
-| logic_reset | ≤ 0 | |  | | | RTL with the fitted model | pending |
-| flow_setup | ≥ 0 | | ns | | | routed logic | pending |
-| flow_hold | ≥ 0 | | ns | | | routed logic | pending |
-| flow_routed | ≤ 0 | |  | | | routed logic | pending |
-| startup_cn | ≥ -0.3 | | V | | | schematic converter with the extracted sensor core | not measured |
-| startup_ready | ≤ 8 | | us | | | schematic converter with the extracted sensor core | not measured |
-| startup_ready_1ma | ≤ 8 | 4.711 | us | slow_cold iload=0.001 vin=3.0 | 3.289 | schematic converter with the extracted sensor core | met |
-| startup_late_vin_weak | ≤ 8 | 5.046 | us | slow iload=0.004 vin=2.0 | 2.954 | schematic converter with the extracted sensor core | met |
+| model_agreement | ≥ -15, ≤ 15 | 6.163 | mV | slow iload=0.003 vin=2.4 | 8.837 | fitted model against the schematic converter | met |
+| logic_bench | ≤ 0 | 0 |  | tt | 0 | RTL with the fitted model | met |
+| logic_reset | ≤ 0 | 0 |  | tt | 0 | RTL with the fitted model | met |
+| flow_setup | ≥ 0 | 0.571 | ns | tt | 0.571 | routed logic | met |
+| flow_hold | ≥ 0 | 0.0925 | ns | tt | 0.0925 | routed logic | met |
+| flow_routed | ≤ 0 | 0 |  | tt | 0 | routed logic | met |
+| startup_cn | ≥ -0.3 | -0.2038 | V | slow iload=0.004 vin=3.0 | 0.09615 | schematic converter with the extracted sensor core | met |
+| startup_ready | ≤ 8 | 7.131 | us | fast iload=0.0005 vin=3.0 | 0.8688 | schematic converter with the extracted sensor core | met |
+| startup_ready_1ma | ≤ 8 | 4.733 | us | slow_cold iload=0.001 vin=3.0 | 3.267 | schematic converter with the extracted sensor core | met |
+| startup_late_vin_weak | ≤ 8 | 4.764 | us | slow iload=0.004 vin=2.0 | 3.236 | schematic converter with the extracted sensor core | met |
 | startup_late_vin_large | ≤ 8 | 3.255 | us | fast iload=0.0005 vin=3.0 | 4.745 | schematic converter with the extracted sensor core | met |
 | brownout_overlap | ≤ 0 | -668.3 | mV | slow_cold iload=0.004 vin=3.0 | 668.3 | schematic converter with the extracted sensor core | met |
 | linestep_rise_high | ≤ 0.84 | 0.8285 | V | slow iload=0.004 vin_dir=1 | 0.01153 | schematic converter with the extracted sensor core | met |
 | linestep_rise_low | ≥ 0.76 | 0.7982 | V | slow iload=0.004 vin_dir=1 | 0.03824 | schematic converter with the extracted sensor core | met |
 | linestep_fall_high | ≤ 0.84 | 0.8014 | V | slow iload=0.004 vin_dir=-1 | 0.03856 | schematic converter with the extracted sensor core | met |
 | linestep_fall_low | ≥ 0.76 | 0.762 | V | slow iload=0.004 vin_dir=-1 | 0.001968 | schematic converter with the extracted sensor core | met |
+| stage_cfly | ≥ 0.345, ≤ 0.46 | 0.3602 | nF | slow vin=2.4 | 0.01516 | fit of the schematic power stage | met |
 | core_mismatch | ≥ -5, ≤ 5 | -1.821 | mV | tt sample 2 | 3.179 | extracted sensor core | met |
 
 ## Limits not met
 
-- efficiency_stretch: 60.71 % at tt iload=0.004 vin=2.0. unmet stretch row: the efficiency at tt, VIN 2.0 V, 4 mA is 60.7 % against the stretch aim of 65 % (signoff run of .ci/run at commit bb75850, extracted sensor core); make losses puts the gate drive at 0.53 mW, the stage's loss beyond the ideal 2:1 at about 0.2 mW and the logic's estimate at 0.50 mW there
-- startup: not measured.
-- model_agreement: not measured. not built: the fitted real-number model and its command bench do not exist yet; the hand-valued plant of make plant is its start
-- logic_bench: not measured. not built: no cocotb bench
-- logic_reset: not measured. not built: the Icarus reset test does not exist yet
-- flow_setup: not measured. not built: the OpenROAD flow script for the logic does not exist yet
-- flow_hold: not measured. not built: the OpenROAD flow script for the logic does not exist yet
-- flow_routed: not measured. not built: the OpenROAD flow script for the logic does not exist yet
-- startup_cn: not measured.
-- startup_ready: not measured.
+- efficiency_stretch: 61.16 % at tt iload=0.004 vin=2.0. unmet stretch row: the efficiency at tt, VIN 2.0 V, 4 mA is 61.2 % against the stretch aim of 65 % (sign-off in .ci/run at commit 449351e, extracted sensor core); make losses puts the gate drive at 0.53 mW and the stage's loss beyond the ideal 2:1 at about 0.2 mW there, and the logic's estimate is 0.46 mW
+
+## Open items
+
+Budgets, aims and model figures on the pending list, beside the rows:
+
+- logic_power_budget: unmet budget: the routed logic takes 0.57 mW at tt against the plan's 0.5 mW (flow/run.sh at commit a768723, with the logic bench's regulation run at tt, VIN 2.4 V, 3 mA); the benches add the synthesised estimate, 0.46 mW at tt, 0.36 mW at slow and slow_cold and 0.57 to 0.60 mW at fast_hot and fast with each corner's Liberty (regulation runs of the sign-off in .ci/run at commit 449351e), which leaves out the clock trees' 0.11 mW; the floor is the clock pins of 148 flip-flops, and a cheaper window changes the control law
+- longest_run: unmet budget: the longest run takes 793 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA) against the plan's 8 CPU minutes, and CI took 3566 s of wall time on 8 cores against the aim of 30 minutes (.ci/run on a clean clone of commit 449351e)
+- startup_overshoot: unmet aim: the plan's start-up budget asks for no overshoot, and the highest start-up peak is 0.872 V (startup at slow, VIN 3.0 V, 1 mA, sign-off in .ci/run at commit 449351e, extracted sensor core); at VIN 3.0 V one packet is 40 to 60 mV and the window trails VOUT by several packets, so the last start-up toggles land above the band's centre; the moving mean stays in band, and no row bounds the peak
+- model_ripple_fast: open: at fast, VIN 2.4 V, 3 mA the model's ripple is 30.5 mV against 38.2 mV on transistors (model bench of the sign-off in .ci/run at commit 449351e); the mean agrees within 2.8 mV, but the model's ripple figures run low there
+- model_droop: open: the fitted model reads less load-step droop than the transistors, 53 against 95 mV at tt, VIN 3.0 V, 65 against 96 mV at fast, VIN 3.0 V and 89 against 106 mV at slow, VIN 2.0 V (make model at commit 8d8d3cb for the model, the Corners page for the transistors), and no settling where the transistors settle in 0.94 us at slow, VIN 2.0 V; the model's eight-phase load-step margins are optimistic by that much
 
 ## Shutdown current
 
-The sign-off run printed no shutdown current.
+With EN low and both supplies up, the highest current on the power-up bench is 4.944 uA from VIN (fast vin=3.0) and 0.3172 uA from VDD (fast_hot vin=3.0), on the schematic converter.
 
 ## Records
 
@@ -94,27 +96,37 @@ The sign-off run printed no shutdown current.
 | Corners | [corners.md](corners.md) | `make corners`: fast_hot at both VIN ends, power-up and line steps at every corner |
 | Crossings | [crossings.md](crossings.md) | `make crossings`: passives crossed against transistors |
 | Sensor mismatch | [sensor.md](sensor.md) | `make mc`: 30 samples a corner on the extracted core |
+| Model records | [model.md](model.md) | `make model`: the model at the four corners and its long records |
 | Losses | [losses.md](losses.md) | `make losses`: where the power goes |
+| Logic flow | [flow.md](flow.md) | `make logic`: the routed logic |
 
 ## Curves
 
-### Start-up (transistors)
+### Efficiency and mean VOUT against load at tt (fitted model, make model; the logic's power left out)
 
-![Start-up (transistors)](startup.png)
+![Efficiency and mean VOUT against load at tt (fitted model, make model; the logic's power left out)](load_sweep.png)
 
-### Load step (transistors)
+### Start-up at tt, VIN 2.0 V, 4 mA (schematic converter with the extracted sensor core, the sign-off run above)
 
-![Load step (transistors)](loadstep.png)
+![Start-up at tt, VIN 2.0 V, 4 mA (schematic converter with the extracted sensor core, the sign-off run above)](startup.png)
 
-### Where the power goes at VIN 2.0 V, 4 mA
+### Load step at tt, VIN 2.0 V (schematic converter with the extracted sensor core, the sign-off run above)
 
-![Where the power goes at VIN 2.0 V, 4 mA](losses.png)
+![Load step at tt, VIN 2.0 V (schematic converter with the extracted sensor core, the sign-off run above)](loadstep.png)
 
-### Sense mux, drawn
+### Ring frequency against VRING at each corner (fitted points of the extracted core, make model)
 
-![Sense mux, drawn](sense_mux_layout.png)
+![Ring frequency against VRING at each corner (fitted points of the extracted core, make model)](ring_f.png)
 
-### Ring, drawn
+### Where the power goes at VIN 2.0 V, 4 mA (schematic power path, make losses)
 
-![Ring, drawn](ring_layout.png)
+![Where the power goes at VIN 2.0 V, 4 mA (schematic power path, make losses)](losses.png)
+
+### Sense mux (layout, make layout)
+
+![Sense mux (layout, make layout)](sense_mux_layout.png)
+
+### Ring (layout, make layout)
+
+![Ring (layout, make layout)](ring_layout.png)
 
