@@ -12,6 +12,12 @@ RTL := rtl/vieko_ctrl.sv rtl/vieko_cosim.sv
 COSIM := build/rtl/vieko_cosim.vvp
 NETLIST := build/rtl/vieko_ctrl_netlist.v
 
+# The drawn sensor core; klayout.db with the kit's PCells runs in the EDA Python, which has the
+# klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+CORE := sense_mux ring
+GDS := $(CORE:%=build/gds/%.gds)
+
 .PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings losses datasheet logic flow model clean
 
 all: rtl layout
@@ -64,8 +70,8 @@ MODEL_RECORD_JOBS ?= 3
 MODEL_STAMP := build/model.made_at
 MODEL_INPUTS := $(RTL) $(GDS) $(CONFIG) signoff/vieko.limits.toml $(wildcard circuits/*.sp) \
   benches/regulation.sp benches/startup.sp benches/startup.inc benches/converter.inc \
-  model/vieko_model.sv model/tb_model.sv $(wildcard model/fit_*.sp) vieko/fit.py vieko/model_bench.py \
-  vieko/post.py vieko/measure.py
+  model/vieko_model.sv model/tb_scenario.sv $(wildcard model/fit_*.sp) vieko/fit.py vieko/model_bench.py \
+  vieko/model_records.py vieko/post.py vieko/measure.py
 
 MODEL_RECORDS := $(MODEL_CORNERS:%=build/model_records/%/records.json)
 
@@ -88,10 +94,6 @@ $(MODEL_STAMP): $(MODEL_INPUTS) | rtl venv
 	  if [ -n "$$(git status --porcelain -- $(filter-out build/%,$(MODEL_INPUTS)))" ]; then echo " with local changes"; else echo; fi; } > $@
 
 # SENSOR CORE LAYOUT
-# klayout.db with the kit's PCells runs in the EDA Python, which has the klayout module
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
-CORE := sense_mux ring
-GDS := $(CORE:%=build/gds/%.gds)
 
 layout: $(GDS)
 	for cell in $(CORE); do layout/drc.sh $$cell || exit 1; done

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from vieko import fit, model_bench
+from vieko import fit, model_bench, waveform
 from vieko.fit import FitError
 
 TOGGLES = np.array([100, 120, 140, 180, 260, 410]) * 1e-9
@@ -150,7 +150,7 @@ def write_record(path, vout_offset=0.0):
 
 def test_model_regulation_known_answer(tmp_path):
     write_record(tmp_path / "record.txt", vout_offset=-0.05)
-    result = model_bench.model_regulation(tmp_path / "record.txt")
+    result = model_bench.model_regulation(waveform.read(tmp_path / "record.txt", model_bench.COLUMNS))
     assert result["vout_model_v"] == pytest.approx(0.75, abs=0.2e-3)
     assert result["pin_model_mw"] == pytest.approx(4.0, rel=1e-6)
     assert result["efficiency_model_pct"] == pytest.approx(50.0, rel=1e-6)
@@ -162,7 +162,7 @@ def test_model_regulation_garbled_record_fails(tmp_path):
     text = (tmp_path / "record.txt").read_text().replace(" energy_out", "")
     (tmp_path / "record.txt").write_text(text)
     with pytest.raises(Exception, match="energy_out"):
-        model_bench.model_regulation(tmp_path / "record.txt")
+        model_bench.model_regulation(waveform.read(tmp_path / "record.txt", model_bench.COLUMNS))
 
 
 PARAMS = {"c_eff_nf": 0.4, "tau_ns": 4, "delay_ns": 1.5, "c_out_nf": 10.5, "vin_share": 0.5, "drive_pf": 7,

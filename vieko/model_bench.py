@@ -8,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from vieko import fit, measure, waveform
+from vieko import fit, measure, model_records, waveform
 from vieko.fit import FitError, ROOT
 
-SOURCES = ("rtl/vieko_ctrl.sv", "model/vieko_model.sv", "model/tb_model.sv")
 COSIM = ROOT / "build" / "rtl" / "vieko_cosim.vvp"
 REGULATION_DECK = ROOT / "benches" / "regulation.sp"
 REGULATION_PERIODS = 2
@@ -63,26 +62,19 @@ def finish_transistor_run(process, log, directory, vdd, corner_process, temp):
 
 
 # MODEL REGULATION
+# VOUT precharged to 0.8 V and the load on at PWR_EN, for as long as the transistor bench runs
 def run_model(directory, params, vin, iload):
     directory.mkdir(parents=True, exist_ok=True)
-    binary = directory / "tb_model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / path) for path in SOURCES]],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise FitError(f"iverilog failed: {compiled.stderr.strip()}")
-    record = directory / "record.txt"
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+vin={vin}", f"+iload={iload}",
-                             f"+record={record}"], cwd=directory, capture_output=True, text=True)
-    (directory / "vvp.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise FitError(f"model run failed (see {directory / 'vvp.log'})")
-    return record
+    stop = 10500.0 if iload < 1e-3 and vin > 2.5 else 7500.0
+    scenario = model_records.Scenario("regulation", [(0.0, vin, iload)], stop, 0.8)
+    return model_records.run(model_records.compile_bench(directory), params, directory, scenario)
 
 
 # Mean over the last whole toggle periods spanning 1.5 us from 2.5 us after PWR_EN, as on transistors
-def model_regulation(record):
-    wave = waveform.read(record, ("time", "vout", "phase", "pwr_en", "energy_vin", "energy_vdd",
-                                  "energy_quiescent", "energy_out"))
+COLUMNS = ("time", "vout", "phase", "pwr_en", "energy_vin", "energy_vdd", "energy_quiescent", "energy_out")
+
+
+def model_regulation(wave):
     t = wave["time"]
     begin = measure.first_rise(t, wave["pwr_en"], 0.5) + measure.REGULATION_DELAY
     toggles = measure.toggle_times(t, wave["phase"], 0.5)
