@@ -82,8 +82,7 @@ Budgets, aims and model figures on the pending list, beside the rows:
 - logic_power_budget: unmet budget: the routed logic takes 0.57 mW at tt against the plan's 0.5 mW (flow/run.sh at commit a768723, with the logic bench's regulation run at tt, VIN 2.4 V, 3 mA); the benches add the synthesised estimate, 0.46 mW at tt, 0.36 mW at slow and slow_cold and 0.57 to 0.60 mW at fast_hot and fast with each corner's Liberty (regulation runs of the sign-off in .ci/run at commit 449351e), which leaves out the clock trees' 0.11 mW; the floor is the clock pins of 148 flip-flops, and a cheaper window changes the control law
 - longest_run: unmet budget: the longest run takes 793 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA) against the plan's 8 CPU minutes, and CI took 3566 s of wall time on 8 cores against the aim of 30 minutes (.ci/run on a clean clone of commit 449351e)
 - startup_overshoot: unmet aim: the plan's start-up budget asks for no overshoot, and the highest start-up peak is 0.872 V (startup at slow, VIN 3.0 V, 1 mA, sign-off in .ci/run at commit 449351e, extracted sensor core); at VIN 3.0 V one packet is 40 to 60 mV and the window trails VOUT by several packets, so the last start-up toggles land above the band's centre; the moving mean stays in band, and no row bounds the peak
-- model_ripple_fast: open: at fast, VIN 2.4 V, 3 mA the model's ripple is 30.5 mV against 38.2 mV on transistors (model bench of the sign-off in .ci/run at commit 449351e); the mean agrees within 2.8 mV, but the model's ripple figures run low there
-- model_droop: open: the fitted model reads less load-step droop than the transistors, 53 against 95 mV at tt, VIN 3.0 V, 65 against 96 mV at fast, VIN 3.0 V and 89 against 106 mV at slow, VIN 2.0 V (make model at commit 8d8d3cb for the model, the Corners page for the transistors), and no settling where the transistors settle in 0.94 us at slow, VIN 2.0 V; the model's eight-phase load-step margins are optimistic by that much
+- model_droop: open: the fitted model reads less load-step droop than the transistors, 53 against 95 mV at tt, VIN 3.0 V, 65 against 96 mV at fast, VIN 3.0 V and 89 against 106 mV at slow, VIN 2.0 V (make model at commit 9d5f7ac for the model, the Corners page for the transistors), and no settling where the transistors settle in 0.94 us at slow, VIN 2.0 V; the model's eight-phase load-step margins are optimistic by that much
 
 ## Shutdown current
 
