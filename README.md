@@ -84,11 +84,12 @@ mux's VREF and VOUT labels swapped (LVS). CI took 3566 s of wall time on 8 cores
 run 793 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA). What is still open, budgets and aims
 included, stands in `signoff/pending`.
 
-The fitted model (`make model`, `doc/model.md`) agrees with the transistors within 0.7 to 6.2 mV
-at the four corners, and runs what is too long for transistors: the load step at each of the
-eight clock cycles of the window at every corner (worst droop 89 mV, slow, VIN 2.0 V), the
-light-load start-up (in band within 2.85 us at 0.1 mA), the line steps at every corner and the
-efficiency against load. Its load-step droop reads lower than the transistors', so those
+In that run the fitted model agreed with the transistors within 0.7 to 6.2 mV at the four
+corners. `make model` (`doc/model.md`, run on a fresh clone of commit 9d5f7ac) records the same
+comparison at the five corners and runs what is too long for transistors: the load step at each
+of the eight clock cycles of the window at every corner (worst droop 89 mV, slow, VIN 2.0 V),
+the light-load start-up (in band within 2.85 us at 0.1 mA), the line steps at every corner and
+the efficiency against load. Its load-step droop reads lower than the transistors', so those
 margins are optimistic.
 
 Records of the sweeps are in `doc/corners.md` (every transistor bench at the five corners and
