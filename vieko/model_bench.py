@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -13,7 +12,6 @@ from vieko.fit import FitError, ROOT
 
 COSIM = ROOT / "build" / "rtl" / "vieko_cosim.vvp"
 REGULATION_DECK = ROOT / "benches" / "regulation.sp"
-REGULATION_PERIODS = 2
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -70,26 +68,14 @@ def run_model(directory, params, vin, iload):
     return model_records.run(model_records.compile_bench(directory), params, directory, scenario)
 
 
-# Mean over the last whole toggle periods spanning 1.5 us from 2.5 us after PWR_EN, as on transistors
+# The records' measurement, over the same whole toggle periods as on transistors
 COLUMNS = ("time", "vout", "phase", "pwr_en", "energy_vin", "energy_vdd", "energy_quiescent", "energy_out")
 
 
 def model_regulation(wave):
-    t = wave["time"]
-    begin = measure.first_rise(t, wave["pwr_en"], 0.5) + measure.REGULATION_DELAY
-    toggles = measure.toggle_times(t, wave["phase"], 0.5)
-    t0, t1 = measure.whole_period_window(toggles, begin, measure.MEAN_SPAN, REGULATION_PERIODS)
-    energy_in = wave["energy_vin"] + wave["energy_vdd"] + wave["energy_quiescent"]
-    start, stop = measure.value_at(t, energy_in, [t0, t1])
-    out_start, out_stop = measure.value_at(t, wave["energy_out"], [t0, t1])
-    pin = (stop - start) / (t1 - t0)
-    pout = (out_stop - out_start) / (t1 - t0)
-    if not pin > 0:
-        raise measure.MeasureError(f"model input power {pin:e} W is not positive")
-    return {"vout_model_v": measure.mean(t, wave["vout"], t0, t1),
-            "ripple_model_mv": 1e3 * measure.ripple_pp(t, wave["vout"], t0, t1),
-            "pin_model_mw": 1e3 * pin,
-            "efficiency_model_pct": 100 * pout / pin}
+    found = model_records.measure_regulation(wave)
+    return {"vout_model_v": found["vout_mean_v"], "ripple_model_mv": found["ripple_mv"],
+            "pin_model_mw": found["pin_mw"], "efficiency_model_pct": found["efficiency_pct"]}
 
 
 # COMMAND LINE

@@ -169,6 +169,8 @@ def measure_regulation(wave):
     if not supplied > 0:
         raise measure.MeasureError(f"model input energy {supplied:e} J is not positive")
     return {"vout_mean_v": measure.mean(t, wave["vout"], t0, t1),
+            "ripple_mv": 1e3 * measure.ripple_pp(t, wave["vout"], t0, t1),
+            "pin_mw": 1e3 * supplied / (t1 - t0),
             "efficiency_pct": 100 * delivered / supplied}
 
 
