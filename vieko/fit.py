@@ -73,11 +73,16 @@ def run_deck(name, directory, header, netlist):
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=output,
                                 stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    return checked_log(log, result.returncode, deck)
+
+
+# ngspice can exit 0 after an error or an aborted transient, so its log is read as well
+def checked_log(log, returncode, what):
+    text = Path(log).read_text(errors="replace")
     found = ERROR_LINE.search(text)
-    if result.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit status {result.returncode}"
-        raise FitError(f"{deck}: {reason} (see {log})")
+    if returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit status {returncode}"
+        raise FitError(f"{what}: {reason} (see {log})")
     return text
 
 

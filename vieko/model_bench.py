@@ -42,11 +42,7 @@ def start_transistor_run(directory, header, netlist):
 def finish_transistor_run(process, log, directory, vdd, corner_process, temp):
     process.wait()
     log.close()
-    text = (directory / "run.log").read_text(errors="replace")
-    found = fit.ERROR_LINE.search(text)
-    if process.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit status {process.returncode}"
-        raise FitError(f"transistor regulation: {reason} (see {directory / 'run.log'})")
+    fit.checked_log(directory / "run.log", process.returncode, "transistor regulation")
     post = subprocess.run([sys.executable, "-m", "vieko.post", "regulation", "--dir", str(directory),
                            "--vdd", str(vdd), "--process", corner_process, "--temp", str(temp)],
                           cwd=ROOT, capture_output=True, text=True)
