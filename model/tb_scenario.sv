@@ -6,15 +6,16 @@ module tb_scenario;
   logic clk = 1'b0;
   logic en;
   logic ring, phase, pwr_en, sel, ring_en, ready, calibrated;
+  logic ring_b, sel_b, ring_en_b, active_b;
   logic [9:0] threshold_q;
   logic [7:0] window_count;
 
   vieko_ctrl ctrl (
-    .clk, .en, .ring, .phase, .pwr_en, .sel, .ring_en, .ready,
-    .threshold_q, .window_count, .calibrated
+    .clk, .en, .ring, .ring_b, .phase, .pwr_en, .sel, .ring_en, .sel_b, .ring_en_b, .ready,
+    .threshold_q, .window_count, .calibrated, .active_b
   );
 
-  vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring);
+  vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring, .sel_b, .ring_en_b, .ring_b);
 
   // STIMULUS TABLE
   // Lines of time (ns after EN), VIN (V) and load (A); values between lines are interpolated

@@ -10,7 +10,10 @@ module vieko_model #(
   input  logic pwr_en,
   input  logic sel,
   input  logic ring_en,
-  output logic ring
+  output logic ring,
+  input  logic sel_b,
+  input  logic ring_en_b,
+  output logic ring_b
 );
 
   // FITTED PARAMETERS
@@ -30,8 +33,8 @@ module vieko_model #(
 
   // STATE
   real pending = 0.0;  // packet charge still to settle into VOUT
-  real ring_phase = 0.0;
-  real vring, ring_hz;
+  real ring_phase = 0.0, ring_phase_b = 0.0;
+  real vring, ring_hz, vring_b, ring_hz_b;
   real last_toggle_ns = -1.0e9;
   logic phase_seen = 1'b0;
   int  toggles = 0;
@@ -149,9 +152,11 @@ module vieko_model #(
     vout = v0;
     pending = 0.0;
     ring_phase = 0.0;
+    ring_phase_b = 0.0;
     phase_seen = phase;
     last_toggle_ns = -1.0e9;
     ring = 1'b0;
+    ring_b = 1'b0;
   endtask
 
   // PACKETS
@@ -172,11 +177,13 @@ module vieko_model #(
     phase_seen = phase;
   end
 
-  // NODE AND RING
-  // dVOUT/dt = (I_packet - I_load) / C_out, the load falling linearly to zero below 0.5 V
+  // NODE AND RINGS
+  // dVOUT/dt = (I_packet - I_load) / C_out, the load falling linearly to zero below 0.5 V.
+  // The two cores are drawn alike and share one fitted curve.
   initial begin
     real settle;
     ring = 1'b0;
+    ring_b = 1'b0;
     #0;
     settle = 1.0 - $exp(-STEP_NS / tau_ns);
     forever begin
@@ -185,8 +192,11 @@ module vieko_model #(
         real moved, load, sink, ring_sink, dt;
         dt = STEP_NS * 1e-9;
         vring = sel ? vref : vout;
+        vring_b = sel_b ? vref : vout;
         ring_hz = !ring_en ? 0.0 : ring_forced_hz > 0.0 ? ring_forced_hz : ring_frequency(vring);
-        ring_sink = ring_en && !sel && ring_hz > 0.0 ? 1e-6 * ring_table(vout, RING_VRING_UA) : 0.0;
+        ring_hz_b = !ring_en_b ? 0.0 : ring_forced_hz > 0.0 ? ring_forced_hz : ring_frequency(vring_b);
+        ring_sink = (ring_en && !sel && ring_hz > 0.0 ? 1e-6 * ring_table(vout, RING_VRING_UA) : 0.0)
+                  + (ring_en_b && !sel_b && ring_hz_b > 0.0 ? 1e-6 * ring_table(vout, RING_VRING_UA) : 0.0);
         moved   = pending * settle;
         pending = pending - moved;
         load    = iload * (vout >= 0.5 ? 1.0 : (vout > 0.0 ? vout / 0.5 : 0.0));
@@ -194,12 +204,18 @@ module vieko_model #(
         energy_out = energy_out + vout * load * dt;
         if (pwr_en) energy_quiescent = energy_quiescent + 1e-6 * quiescent_table(vin, QUIESCENT_UW) * dt;
         if (ring_en && ring_hz > 0.0) energy_vdd = energy_vdd + vdd * 1e-6 * ring_table(vring, RING_VDD_UA) * dt;
+        if (ring_en_b && ring_hz_b > 0.0) energy_vdd = energy_vdd + vdd * 1e-6 * ring_table(vring_b, RING_VDD_UA) * dt;
         vout    = vout + (moved - sink * dt) / (c_out_nf * 1e-9);
       end
       ring_phase = ring_phase + 2.0 * ring_hz * STEP_NS * 1e-9;
       if (ring_phase >= 1.0) begin
         ring_phase = ring_phase - 1.0;
         ring = !ring;
+      end
+      ring_phase_b = ring_phase_b + 2.0 * ring_hz_b * STEP_NS * 1e-9;
+      if (ring_phase_b >= 1.0) begin
+        ring_phase_b = ring_phase_b - 1.0;
+        ring_b = !ring_b;
       end
     end
   end

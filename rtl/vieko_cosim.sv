@@ -2,19 +2,47 @@
 `timescale 1ps/1ps
 
 module vieko_cosim (
-  input  logic [2:0] inputs,   // ring, en, clk
-  output logic [4:0] outputs   // ready, ring_en, sel, pwr_en, phase
+  input  logic [3:0] inputs,   // ring_b, ring, en, clk
+  output logic [6:0] outputs   // ready, ring_en_b, sel_b, ring_en, sel, pwr_en, phase
 );
 
-  logic phase, pwr_en, sel, ring_en, ready;
+  logic phase, pwr_en, sel, ring_en, sel_b, ring_en_b, ready;
 
   vieko_ctrl ctrl (
-    .clk(inputs[0]), .en(inputs[1]), .ring(inputs[2]),
-    .phase, .pwr_en, .sel, .ring_en, .ready,
-    .threshold_q(), .window_count(), .calibrated()
+    .clk(inputs[0]), .en(inputs[1]), .ring(inputs[2]), .ring_b(inputs[3]),
+    .phase, .pwr_en, .sel, .ring_en, .sel_b, .ring_en_b, .ready,
+    .threshold_q(), .window_count(), .calibrated(), .active_b()
   );
 
-  assign outputs = {ready, ring_en, sel, pwr_en, phase};
+  assign outputs = {ready, ring_en_b, sel_b, ring_en, sel, pwr_en, phase};
+
+  // STORED STATE
+  // Benches that start mid-life give, by plusarg, the thresholds of both cores in quarter
+  // counts (+threshold_a=, +threshold_b=) and the cycles from PWR_EN to the first slot
+  // (+slot_in=). They are deposited once, when the first calibration ends. A deposit holds
+  // until the logic next assigns the register.
+  int stored_a, stored_b, slot_in;
+  bit has_a, has_b, has_slot;
+
+  initial begin
+    has_a = $value$plusargs("threshold_a=%d", stored_a);
+    has_b = $value$plusargs("threshold_b=%d", stored_b);
+    has_slot = $value$plusargs("slot_in=%d", slot_in);
+    if (has_a || has_b || has_slot) begin
+      @(posedge pwr_en);
+      if (has_a) force ctrl.threshold_a = 10'(stored_a);
+      if (has_b) force ctrl.threshold_b = 10'(stored_b);
+      if (has_slot) begin
+        force ctrl.period_timer = -slot_in;
+        force ctrl.period_on = 1'b1;
+      end
+      #1;
+      release ctrl.threshold_a;
+      release ctrl.threshold_b;
+      release ctrl.period_timer;
+      release ctrl.period_on;
+    end
+  end
 
   // ACTIVITY
   initial begin

@@ -9,102 +9,59 @@ module vieko_ctrl #(
   parameter int FAR_Q = 64,     // start-up error above which the count may rise fast
   parameter int FULL_Q = 128,   // start-up error above which every cycle may toggle
   parameter int RISE_FAR = 4,   // counts of rise allowed per window while far
-  parameter int RISE_NEAR = 2   // counts of rise allowed per window near the band
+  parameter int RISE_NEAR = 2,  // counts of rise allowed per window near the band
+  parameter int RECAL_LOG2 = 16,  // cycles between background slots, as a power of two
+  parameter int SANE_LOW_Q = 120,   // thresholds outside 30 to 100 counts per window are never used
+  parameter int SANE_HIGH_Q = 400
 ) (
   input  logic       clk,
   input  logic       en,
-  input  logic       ring,
+  input  logic       ring,          // core A
+  input  logic       ring_b,
   output logic       phase,
   output logic       pwr_en,
-  output logic       sel,
-  output logic       ring_en,
+  output logic       sel,           // core A on VREF
+  output logic       ring_en,       // core A ring on
+  output logic       sel_b,
+  output logic       ring_en_b,
   output logic       ready,
-  output logic [9:0] threshold_q,   // quarter counts
+  output logic [9:0] threshold_q,   // quarter counts, the loop's core
   output logic [7:0] window_count,
-  output logic       calibrated
+  output logic       calibrated,
+  output logic       active_b       // core B senses VOUT for the loop
 );
 
   // RESET
-  logic rst_meta, rst_n;
+  // An active threshold outside the sane range restarts calibration through the same
+  // synchroniser as EN, so every switch opens and every register starts again.
+  logic rst_meta, rst_n, insane;
 
   always_ff @(posedge clk or negedge en)
-    if (!en) {rst_n, rst_meta} <= 2'b00;
-    else     {rst_n, rst_meta} <= {rst_meta, 1'b1};
+    if (!en)         {rst_n, rst_meta} <= 2'b00;
+    else if (insane) {rst_n, rst_meta} <= 2'b00;
+    else             {rst_n, rst_meta} <= {rst_meta, 1'b1};
 
-  // RING COUNTERS
-  // Two 4-bit Gray counters, one on rises and one on falls, so each ring edge moves exactly
-  // one sampled bit and the edge count is the sum of both steps. Neither step depends on the
-  // ring's level at reset, so a lost or extra edge costs one count in one cycle only. The
-  // earlier toggle on rises, with the edges taken as twice the falls plus a parity, relied
-  // on the rises never leading the falls by two; at slow, with VRING near 0.4 V, it read 3
-  // and then -1 edges in turn, and the held -1 stalled start-up. Four bits hold 15 steps a
-  // cycle, the ring at 750 MHz, against 589 MHz at VRING 1.5 V, fast. A fifth bit would not
-  // close its next-state path at the slow Liberty with the ring clock at that speed.
-  logic [3:0] gray_fall, gray_rise;
+  // SENSOR CORES
+  // Each core has its own counters and sliding window on a gated clock, which runs only
+  // while that core senses VOUT for the loop or is calibrated in a slot.
+  logic       clk_a, clk_b, run_a, run_b;
+  logic [4:0] cycle_count_a, cycle_count_b, cycle_count;
+  logic [7:0] window_a, window_b, window_next;
+  logic [9:0] threshold_a, threshold_b;
 
-  function automatic logic [3:0] gray_to_bin(input logic [3:0] g);
-    for (int i = 3; i >= 0; i--)
-      gray_to_bin[i] = (i == 3) ? g[3] : gray_to_bin[i + 1] ^ g[i];
-  endfunction
+  vieko_clock_gate gate_a (.clk, .enable(run_a), .gated_clk(clk_a));
+  vieko_clock_gate gate_b (.clk, .enable(run_b), .gated_clk(clk_b));
 
-  function automatic logic [3:0] gray_next(input logic [3:0] g);
-    logic [3:0] b;
-    b = gray_to_bin(g) + 4'd1;
-    return b ^ (b >> 1);
-  endfunction
+  vieko_sense sense_a (.clk(clk_a), .rst_n, .en, .ring(ring),
+                       .cycle_count(cycle_count_a), .window_next(window_a));
+  vieko_sense sense_b (.clk(clk_b), .rst_n, .en, .ring(ring_b),
+                       .cycle_count(cycle_count_b), .window_next(window_b));
 
-  always_ff @(negedge ring or negedge en)
-    if (!en) gray_fall <= '0;
-    else     gray_fall <= gray_next(gray_fall);
-
-  always_ff @(posedge ring or negedge en)
-    if (!en) gray_rise <= '0;
-    else     gray_rise <= gray_next(gray_rise);
-
-  // CLOCK DOMAIN CROSSING
-  // One sampling stage. Only a short difference path follows, so a metastable sample has
-  // most of the 20 ns cycle to resolve before the history takes it.
-  logic [3:0] fall_sample, fall_last, rise_sample, rise_last;
-  logic [3:0] fall_step, rise_step;
-  logic [4:0] cycle_count;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      fall_sample <= '0;
-      fall_last   <= '0;
-      rise_sample <= '0;
-      rise_last   <= '0;
-    end else begin
-      fall_sample <= gray_fall;
-      fall_last   <= fall_sample;
-      rise_sample <= gray_rise;
-      rise_last   <= rise_sample;
-    end
-
-  assign fall_step   = gray_to_bin(fall_sample) - gray_to_bin(fall_last);
-  assign rise_step   = gray_to_bin(rise_sample) - gray_to_bin(rise_last);
-  assign cycle_count = 5'(fall_step) + 5'(rise_step);
-
-  // SLIDING WINDOW
-  // The window is this cycle's count plus a running total of the seven before it. An adder
-  // over all eight entries would save the total's register, but the activity that OpenSTA
-  // propagates through such a tree raised the logic power estimate about sixfold.
-  logic [4:0] history [7];
-  logic [7:0] earlier_sum;
-  logic [7:0] window_next;
-
-  assign window_next  = earlier_sum + 8'(cycle_count);
+  // The loop reads one core's count against the same core's threshold
+  assign cycle_count  = active_b ? cycle_count_b : cycle_count_a;
+  assign window_next  = active_b ? window_b : window_a;
+  assign threshold_q  = active_b ? threshold_b : threshold_a;
   assign window_count = window_next;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      for (int i = 0; i < 7; i++) history[i] <= '0;
-      earlier_sum <= '0;
-    end else begin
-      history[0] <= cycle_count;
-      for (int i = 1; i < 7; i++) history[i] <= history[i - 1];
-      earlier_sum <= window_next - 8'(history[6]);
-    end
 
   // SEQUENCE
   // Gray-ordered states, so SEL and PWR_EN decode from one changing bit and cannot glitch.
@@ -116,11 +73,13 @@ module vieko_ctrl #(
   assign window_end = (timer[2:0] == 3'd7);
   assign ready_end  = (timer == 7'd79);
 
+  // START-UP CALIBRATION
+  // Core A alone. VRING takes up to 198 ns to follow VOUT at 0.45 V at slow_cold, so
+  // SETTLE_OUT waits sixteen cycles.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state       <= SETTLE_REF;
       timer       <= '0;
-      threshold_q <= '0;
     end else begin
       timer <= timer + 7'd1;
       case (state)
@@ -130,15 +89,13 @@ module vieko_ctrl #(
             timer <= '0;
           end
         SUM_REF: begin
-          if (window_end)
-            threshold_q <= threshold_q + 10'(window_next);
           if (timer == 7'd31) begin
             state <= SETTLE_OUT;
             timer <= '0;
           end
         end
         SETTLE_OUT:
-          if (timer == 7'd9) begin
+          if (timer == 7'd15) begin
             state <= RUN;
             timer <= '0;
           end
@@ -148,10 +105,106 @@ module vieko_ctrl #(
       endcase
     end
 
-  assign ring_en    = rst_n;
-  assign sel        = rst_n && !state[1];
   assign pwr_en     = (state == RUN);
   assign calibrated = pwr_en;
+
+  // BACKGROUND SLOTS
+  // From READY on, every 2^RECAL_LOG2 cycles the idle core runs a slot: its ring on, SEL
+  // to VREF, two windows to settle, four windows summed into its own threshold, SEL to
+  // VOUT and sixteen cycles to settle. At the last edge the loop's count and threshold both
+  // move to it, so the sliding window never holds one ring's counts against the other's
+  // threshold. A slot whose threshold falls outside the sane range starts again and the
+  // loop keeps its core.
+  localparam logic [1:0] IDLE = 2'b00, SLOT_REF = 2'b01, SLOT_SUM = 2'b11, SLOT_OUT = 2'b10;
+  logic [1:0]            slot;
+  logic [5:0]            slot_timer;
+  logic [RECAL_LOG2-1:0] period_timer;
+  logic                  period_on;      // the period runs from READY on
+  logic                  slot_due, slot_window_end, slot_sane, active_sane, handover;
+  logic                  idle_b;         // the core in the slot, or next to have one
+  logic [7:0]            idle_window;
+  logic [9:0]            idle_threshold;
+
+  assign idle_b          = !active_b;
+  assign idle_window     = idle_b ? window_b : window_a;
+  assign idle_threshold  = idle_b ? threshold_b : threshold_a;
+  assign slot_due        = pwr_en && (ready || period_on) && period_timer == '0 && slot == IDLE;
+  assign slot_window_end = (slot_timer[2:0] == 3'd7);
+  assign slot_sane       = idle_threshold >= 10'(SANE_LOW_Q) && idle_threshold <= 10'(SANE_HIGH_Q);
+  assign active_sane     = threshold_q >= 10'(SANE_LOW_Q) && threshold_q <= 10'(SANE_HIGH_Q);
+  assign handover        = slot == SLOT_OUT && slot_timer == 6'd15;
+
+  // SANITY
+  // The active threshold is checked from the end of its calibration sum on, the idle one
+  // at the end of its slot's sum.
+  assign insane = (state == SETTLE_OUT || state == RUN) && !active_sane;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      period_timer <= '0;
+      period_on    <= 1'b0;
+    end else if (pwr_en && (ready || period_on)) begin
+      period_timer <= period_timer + 1'b1;
+      period_on    <= 1'b1;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      slot        <= IDLE;
+      slot_timer  <= '0;
+      active_b    <= 1'b0;
+      threshold_a <= '0;
+      threshold_b <= '0;
+    end else begin
+      slot_timer <= slot_timer + 6'd1;
+
+      // start-up sum into core A
+      if (state == SUM_REF && window_end)
+        threshold_a <= threshold_a + 10'(window_a);
+
+      case (slot)
+        IDLE:
+          if (slot_due) begin
+            slot       <= SLOT_REF;
+            slot_timer <= '0;
+          end
+        SLOT_REF:
+          if (slot_timer == 6'd17) begin
+            slot       <= SLOT_SUM;
+            slot_timer <= '0;
+            if (idle_b) threshold_b <= '0;
+            else        threshold_a <= '0;
+          end
+        SLOT_SUM: begin
+          if (slot_window_end) begin
+            if (idle_b) threshold_b <= threshold_b + 10'(idle_window);
+            else        threshold_a <= threshold_a + 10'(idle_window);
+          end
+          if (slot_timer == 6'd31) begin
+            slot       <= SLOT_OUT;
+            slot_timer <= '0;
+          end
+        end
+        default:
+          if (!slot_sane) begin
+            slot       <= SLOT_REF;
+            slot_timer <= '0;
+          end else if (handover) begin
+            // active_b first, so neither ring enable glitches in co-simulation
+            active_b <= idle_b;
+            slot     <= IDLE;
+          end
+      endcase
+    end
+
+  // Core A calibrates at start-up; a core in its slot's first two phases sees VREF, which
+  // decode from slot[0] alone
+  assign sel       = rst_n && (active_b ? slot[0] : !state[1]);
+  assign sel_b     = rst_n && idle_b && slot[0];
+  assign ring_en   = rst_n && (!active_b || slot != IDLE);
+  assign ring_en_b = rst_n && (active_b || slot != IDLE);
+  assign run_a     = ring_en;
+  assign run_b     = ring_en_b;
 
   // ERROR
   logic [3:0] gap;   // cycles since the last toggle less one, saturating at 15
@@ -357,5 +410,111 @@ module vieko_ctrl #(
       end else
         mean_sum <= mean_sum + 12'(cycle_count);
     end
+
+endmodule
+
+// One sensor core's ring counters and sliding window.
+module vieko_sense (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       ring,
+  output logic [4:0] cycle_count,
+  output logic [7:0] window_next
+);
+
+  // RING COUNTERS
+  // Two 4-bit Gray counters, one on rises and one on falls, so each ring edge moves exactly
+  // one sampled bit and the edge count is the sum of both steps. Neither step depends on the
+  // ring's level at reset, so a lost or extra edge costs one count in one cycle only. The
+  // earlier toggle on rises, with the edges taken as twice the falls plus a parity, relied
+  // on the rises never leading the falls by two; at slow, with VRING near 0.4 V, it read 3
+  // and then -1 edges in turn, and the held -1 stalled start-up. Four bits hold 15 steps a
+  // cycle, the ring at 750 MHz, against 589 MHz at VRING 1.5 V, fast. A fifth bit would not
+  // close its next-state path at the slow Liberty with the ring clock at that speed.
+  logic [3:0] gray_fall, gray_rise;
+
+  function automatic logic [3:0] gray_to_bin(input logic [3:0] g);
+    for (int i = 3; i >= 0; i--)
+      gray_to_bin[i] = (i == 3) ? g[3] : gray_to_bin[i + 1] ^ g[i];
+  endfunction
+
+  function automatic logic [3:0] gray_next(input logic [3:0] g);
+    logic [3:0] b;
+    b = gray_to_bin(g) + 4'd1;
+    return b ^ (b >> 1);
+  endfunction
+
+  always_ff @(negedge ring or negedge en)
+    if (!en) gray_fall <= '0;
+    else     gray_fall <= gray_next(gray_fall);
+
+  always_ff @(posedge ring or negedge en)
+    if (!en) gray_rise <= '0;
+    else     gray_rise <= gray_next(gray_rise);
+
+  // CLOCK DOMAIN CROSSING
+  // One sampling stage. Only a short difference path follows, so a metastable sample has
+  // most of the 20 ns cycle to resolve before the history takes it. A stopped ring keeps
+  // its counters, and the first step after the clock returns holds only the edges of its
+  // last cycle, which the settling windows of every slot flush.
+  logic [3:0] fall_sample, fall_last, rise_sample, rise_last;
+  logic [3:0] fall_step, rise_step;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fall_sample <= '0;
+      fall_last   <= '0;
+      rise_sample <= '0;
+      rise_last   <= '0;
+    end else begin
+      fall_sample <= gray_fall;
+      fall_last   <= fall_sample;
+      rise_sample <= gray_rise;
+      rise_last   <= rise_sample;
+    end
+
+  assign fall_step   = gray_to_bin(fall_sample) - gray_to_bin(fall_last);
+  assign rise_step   = gray_to_bin(rise_sample) - gray_to_bin(rise_last);
+  assign cycle_count = 5'(fall_step) + 5'(rise_step);
+
+  // SLIDING WINDOW
+  // The window is this cycle's count plus a running total of the seven before it. An adder
+  // over all eight entries would save the total's register, but the activity that OpenSTA
+  // propagates through such a tree raised the logic power estimate about sixfold.
+  logic [4:0] history [7];
+  logic [7:0] earlier_sum;
+
+  assign window_next = earlier_sum + 8'(cycle_count);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < 7; i++) history[i] <= '0;
+      earlier_sum <= '0;
+    end else begin
+      history[0] <= cycle_count;
+      for (int i = 1; i < 7; i++) history[i] <= history[i - 1];
+      earlier_sum <= window_next - 8'(history[6]);
+    end
+
+endmodule
+
+// Latch-based clock gate; the kit's sg13g2_lgcp_1 in synthesis.
+module vieko_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk && enable_latched;
+`endif
 
 endmodule

@@ -7,19 +7,20 @@ module tb_logic;
   logic clk = 1'b0;
   logic en;                     // x until the test first drives it low, so that is a reset edge
   logic ring, phase, pwr_en, sel, ring_en, ready, calibrated;
+  logic ring_b, sel_b, ring_en_b, active_b;
   logic [9:0] threshold_q;
   logic [7:0] window_count;
 
   always #10 clk = !clk;
 
   vieko_ctrl ctrl (
-    .clk, .en, .ring, .phase, .pwr_en, .sel, .ring_en, .ready,
-    .threshold_q, .window_count, .calibrated
+    .clk, .en, .ring, .ring_b, .phase, .pwr_en, .sel, .ring_en, .sel_b, .ring_en_b, .ready,
+    .threshold_q, .window_count, .calibrated, .active_b
   );
 
   // MODEL
   // Fitted from block simulations; it reads +params=PATH
-  vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring);
+  vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring, .sel_b, .ring_en_b, .ring_b);
 
   // Count per window that the model's ring gives from VREF, both edges
   real vref_count;

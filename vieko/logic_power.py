@@ -26,7 +26,9 @@ CLOCK_PERIOD_NS = 20.0
 TOOL_TIMEOUT = 600              # s
 PORTS = ("clk", "en", "ring")   # inputs every scope of the logic must hold
 
+# The kit's cells first, so the clock gates instantiated in the RTL resolve
 SYNTHESIS = """\
+read_liberty -lib {liberty}
 read_slang {rtl}
 synth -top {top} -flatten
 dfflibmap -liberty {liberty}
