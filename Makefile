@@ -69,7 +69,7 @@ MODEL_JOBS ?= 2
 MODEL_RECORD_JOBS ?= 3
 MODEL_STAMP := build/model.made_at
 MODEL_INPUTS := $(RTL) $(GDS) $(CONFIG) signoff/vieko.limits.toml $(wildcard circuits/*.sp) \
-  benches/regulation.sp benches/startup.sp benches/startup.inc benches/converter.inc \
+  benches/regulation.sp benches/startup.sp benches/startup.inc benches/converter.inc benches/logic.inc \
   model/vieko_model.sv model/tb_scenario.sv $(wildcard model/fit_*.sp) vieko/fit.py vieko/model_bench.py \
   vieko/model_records.py vieko/post.py vieko/measure.py
 

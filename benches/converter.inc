@@ -1,7 +1,13 @@
 * Vieko converter fixture shared by the whole-converter benches
-* Each bench drives node load_a with the load current in amperes.
+* Each bench drives node load_a with the load current in amperes and includes the logic's
+* model, benches/logic.inc or one of its own with stored state.
 
-.model vieko_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vieko_cosim.vvp"]
+* SOLVER
+* With every switch open the flying capacitor's top plate CP has no DC path but the off
+* switches' leakage, and at tt and -40 C that was too little for the operating point (gmin and
+* source stepping failed). The silicon needs none, because the first toggle after PWR_EN is
+* parallel whatever CP holds, so the solver gets 1 Tohm from every node instead, 1 pA at 1 V.
+.option rshunt=1e12
 
 * SUPPLIES
 Vvin vin_src 0 {vin}

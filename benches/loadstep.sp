@@ -3,6 +3,7 @@
 .param ten=0.1u
 .include $ROOT/circuits/vieko.sp
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/logic.inc
 
 * LOAD PROFILE
 * 0.5 mA from PWR_EN. Each step starts 1 ns after a rising CLK edge, just after the

@@ -3,6 +3,7 @@
 .param ten=20u
 .include $ROOT/circuits/vieko.sp
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/logic.inc
 
 Vload_a load_a 0 0
 

@@ -3,5 +3,6 @@
 .param ten=0.1u
 .include $ROOT/circuits/vieko.sp
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/logic.inc
 .include $ROOT/benches/startup.inc
 .end

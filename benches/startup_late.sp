@@ -3,6 +3,7 @@
 .param ten=0.1u
 .include $ROOT/circuits/vieko.sp
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/logic.inc
 
 * VIN ramps in from 2.1 to 2.6 us, after calibration, once PWR_EN has released the toggles
 .csparam vin_level={vin}

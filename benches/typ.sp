@@ -3,6 +3,7 @@
 .param ten=0.1u
 .include $ROOT/circuits/vieko.sp
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/logic.inc
 
 * LOAD PROFILE
 * LOAD from the start, then 0.5 mA at 4.5 us, 4 mA at 9.5 us and LOAD at 12.5 us, 10 ns edges.

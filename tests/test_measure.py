@@ -282,3 +282,29 @@ def test_device_stress():
 @pytest.mark.parametrize("first, second", [([0.8, 0.9], [1.25, 0.0]), ([1.25, 0.0], [0.8, 0.9])])
 def test_lv_max_in_either_order(first, second):
     assert measure.lv_max(np.array(first), np.array(second)) == pytest.approx(1.25)
+
+
+# HANDOVER
+def test_first_fall_finds_the_first_falling_edge():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 1.2, 1.2, 0.0, 1.2, 0.0])
+    assert measure.first_fall(t, v, 0.6) == pytest.approx(2.5)
+
+
+def test_first_fall_without_a_fall_fails():
+    t = np.linspace(0.0, 1.0, 5)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.first_fall(t, np.full(5, 1.2), 0.6)
+
+
+@pytest.mark.parametrize("before, after", [(0.800, 0.803), (0.806, 0.798)])
+def test_handover_step_is_after_less_before(before, after):
+    t = np.array([0.0, 2.0e-6, 2.0e-6, 4.0e-6])
+    v = np.array([before, before, after, after])
+    assert measure.handover_step(t, v, 2.0e-6) == pytest.approx(after - before, abs=1e-9)
+
+
+def test_handover_step_needs_a_span_on_each_side():
+    t = np.linspace(0.0, 2.0e-6, 11)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.handover_step(t, np.full(11, 0.8), 1.0e-6)

@@ -65,6 +65,11 @@ def with_logic(tmp_path, logic_vcd):
                                             "lv_max_v": 1.2, "cpu_s": 12.25}),
     ("linestep", "linestep", {"vin_start_v": 2.0, "vin_end_v": 3.0, **LINESTEP, "hv_max_v": 3.0}),
     ("linestep_falling", "linestep", {"vin_start_v": 3.0, "vin_end_v": 2.0, **LINESTEP, "hv_max_v": 3.12}),
+    # The handover reads mid-edge, 0.05 ns after VOUT's step, so the mean before holds 0.05 ns of the new level
+    ("handover", "handover", {"handover_us": 4.00005, "vout_before_v": 0.8000001, "vout_after_v": 0.803,
+                              "handover_step_mv": 2.9999, **STRESS}),
+    ("handover_falling", "handover", {"handover_us": 4.00005, "vout_before_v": 0.8059997, "vout_after_v": 0.798,
+                                      "handover_step_mv": -7.99973, **STRESS}),
 ])
 def test_bench_figures(case, bench, expected):
     code, figures, stderr = run_post(bench, CASES / case)
@@ -145,6 +150,9 @@ def test_failed_logic_estimate_fails(capsys):
     ("linestep_flat_vin", "linestep", "no line step"),
     ("linestep_never_settles", "linestep", "moving mean ends at 0.8800 V"),
     ("linestep_garbled", "linestep", "not a number"),
+    ("handover_none", "handover", "never falls"),
+    ("handover_before_pwr_en", "handover", "before PWR_EN"),
+    ("handover_too_late", "handover", "outside the record"),
 ])
 def test_bench_fails(case, bench, reason):
     code, figures, stderr = run_post(bench, CASES / case)

@@ -95,6 +95,21 @@ def half_drift(t, v, t0, t1, middle=None):
     return mean(t, v, middle, t1) - mean(t, v, t0, middle)
 
 
+# HANDOVER
+# The first fall of core A's ring enable once it has been high is the first handover, when
+# core B takes the loop.
+def first_fall(t, v, threshold):
+    times, direction = crossings(t, v, threshold)
+    falling = times[direction < 0]
+    if falling.size == 0:
+        raise MeasureError("signal never falls through the threshold")
+    return falling[0]
+
+
+def handover_step(t, v, t_handover, span=MEAN_SPAN):
+    return mean(t, v, t_handover, t_handover + span) - mean(t, v, t_handover - span, t_handover)
+
+
 def droop(t, v, t_step, pre=MEAN_SPAN, t_end=None):
     t_end = t[-1] if t_end is None else t_end
     return mean(t, v, t_step - pre, t_step) - _window_samples(t, v, t_step, t_end).min()

@@ -271,6 +271,19 @@ def linestep(run, wave):
     run.put("settle_us", 1e6 * measure.settling(t, vout, t_step, t[-1]))
 
 
+# The loop moves to core B at the first handover; the means on either side show the step that
+# the two cores' calibration residuals leave.
+def handover(run, wave):
+    t, vout = wave["time"], wave["vout"]
+    t_handover = measure.first_fall(t, wave["ring_en"], run.threshold)
+    if t_handover <= run.enable_time(wave):
+        raise MeasureError(f"core A's ring stopped at {t_handover:e} s, before PWR_EN")
+    run.put("handover_us", 1e6 * t_handover)
+    run.put("vout_before_v", measure.mean(t, vout, t_handover - measure.MEAN_SPAN, t_handover))
+    run.put("vout_after_v", measure.mean(t, vout, t_handover, t_handover + measure.MEAN_SPAN))
+    run.put("handover_step_mv", 1e3 * measure.handover_step(t, vout, t_handover))
+
+
 BENCHES = {
     "regulation": (regulation, ("phase", "pwr_en", "iload", "pvin", "pvdd")),
     "startup": (startup, ("ready",)),
@@ -280,6 +293,7 @@ BENCHES = {
     "powerup": (powerup, ("pwr_en",)),
     "brownout": (lambda run, wave: None, ()),
     "linestep": (linestep, ()),
+    "handover": (handover, ("pwr_en", "ring_en")),
 }
 
 
