@@ -18,7 +18,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CORE := sense_mux ring
 GDS := $(CORE:%=build/gds/%.gds)
 
-.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings losses datasheet logic flow model clean
+.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings starts losses datasheet logic flow model clean
 
 all: rtl layout
 
@@ -189,6 +189,13 @@ crossings: rtl venv $(GDS)
 	$(SIGNOFF) sim benches/crossings.toml sensor regulation startup -j $(JOBS) --out build/crossings || true
 	$(PYTHON) -m vieko.records corners build/crossings --bench sensor --bench regulation --bench startup \
 	  --command "make crossings" --title "Crossings" > doc/crossings.md
+
+# Every process at both VDD ends and three temperatures, from VOUT 0 V and 0.8 V at both VIN ends:
+# the operating point and the first 0.4 us after EN
+starts: rtl venv $(GDS)
+	$(SIGNOFF) sim benches/starts.toml start -j $(JOBS) --out build/starts || true
+	$(PYTHON) -m vieko.records corners build/starts --bench start --command "make starts" \
+	  --title "Starts" > doc/starts.md
 
 clean:
 	rm -rf build

@@ -284,6 +284,16 @@ def handover(run, wave):
     run.put("handover_step_mv", 1e3 * measure.handover_step(t, vout, t_handover))
 
 
+# The run got past its operating point; the ring from VREF must have started by the end
+def start(run, wave):
+    t = wave["time"]
+    edges = measure.crossings(t, wave["ring"], run.threshold)[0]
+    run.put("ring_edges", edges.size)
+    if edges.size == 0:
+        run.fail("core A's ring never toggled after EN")
+    run.put("vout_end_v", wave["vout"][-1])
+
+
 BENCHES = {
     "regulation": (regulation, ("phase", "pwr_en", "iload", "pvin", "pvdd")),
     "startup": (startup, ("ready",)),
@@ -294,6 +304,7 @@ BENCHES = {
     "brownout": (lambda run, wave: None, ()),
     "linestep": (linestep, ()),
     "handover": (handover, ("pwr_en", "ring_en")),
+    "start": (start, ("ring",)),
 }
 
 
