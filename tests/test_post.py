@@ -70,6 +70,7 @@ def with_logic(tmp_path, logic_vcd):
                               "handover_step_mv": 2.9999, **STRESS}),
     ("handover_falling", "handover", {"handover_us": 4.00005, "vout_before_v": 0.8059997, "vout_after_v": 0.798,
                                       "handover_step_mv": -7.99973, **STRESS}),
+    ("start", "start", {"ring_edges": 6, "vout_end_v": 0.79, **STRESS}),
 ])
 def test_bench_figures(case, bench, expected):
     code, figures, stderr = run_post(bench, CASES / case)
@@ -153,6 +154,7 @@ def test_failed_logic_estimate_fails(capsys):
     ("handover_none", "handover", "never falls"),
     ("handover_before_pwr_en", "handover", "before PWR_EN"),
     ("handover_too_late", "handover", "outside the record"),
+    ("start_no_ring", "start", "ring never toggled"),
 ])
 def test_bench_fails(case, bench, reason):
     code, figures, stderr = run_post(bench, CASES / case)
