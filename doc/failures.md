@@ -206,3 +206,8 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: the sensor bench keeps its figures in the constants plot, and the new settling figure was first created in the transient's plot, which the next transient replaced, so the run stopped on a missing vector.
 - Fix: the figure is declared in the constants plot with the others before the first transient.
+
+## Operating point failed at tt and -40 C
+
+- Cause: with every switch open the flying capacitor's top plate CP has no DC path but the off switches' leakage. At tt and -40 C that leakage was too small for the solver, and gmin stepping, source stepping and the transient operating point all failed in the regulation run at VIN 2.4 V, 3 mA, while ss and ff at -40 C started. A deck with a 1 Gohm resistor from CP to ground started at the first gmin step, and one from CN did not (ngspice on the single-core converter at commit 449351e).
+- Fix: the converter's fixture sets `rshunt=1e12`, 1 Tohm from every node to ground. The silicon needs no path, because the first toggle after PWR_EN is parallel and takes CP to VOUT whatever it holds. `make starts` runs the operating point and the first 0.4 us at every process, both VDD ends and three temperatures, and `make crossings` has tt at -40 C and 125 C.
