@@ -194,8 +194,7 @@ crossings: rtl venv $(GDS)
 # the operating point and the first 0.4 us after EN
 starts: rtl venv $(GDS)
 	$(SIGNOFF) sim benches/starts.toml start -j $(JOBS) --out build/starts || true
-	$(PYTHON) -m vieko.records corners build/starts --bench start --command "make starts" \
-	  --title "Starts" > doc/starts.md
+	$(PYTHON) -m vieko.records starts build/starts --command "make starts" > doc/starts.md
 
 clean:
 	rm -rf build

@@ -19,6 +19,8 @@ def make_run(root, bench, name, text, log="post.log"):
     ("fast_hot_sample_3", "fast_hot", {"sample": "3"}),
     ("fast_vin_3.0", "fast", {"vin": "3.0"}),
     ("slow_iload_0.004_vin_dir_-1.0", "slow", {"iload": "0.004", "vin_dir": "-1.0"}),
+    ("ss_1v08_m40_v0_0.8_vin_3.0", "ss_1v08_m40", {"v0": "0.8", "vin": "3.0"}),
+    ("tt_cold_iload_0.003_vin_2.4", "tt_cold", {"iload": "0.003", "vin": "2.4"}),
 ])
 def test_point_names(name, corner, params):
     assert records.split_point(name) == (corner, params)
@@ -61,6 +63,24 @@ def test_corner_table_orders_corners_and_marks_missing(tmp_path):
     assert table[0] == "| figure | tt vin 3.0 | fast vin 3.0 |"
     assert table[2:] == ["| droop_mv | 80 | 90 |", "| settle_us | 0.5 | - |"]
     assert misses == []
+
+
+def test_start_grid_rows_and_failures(tmp_path):
+    make_run(tmp_path, "start", "ff_1v32_125_v0_0.0_vin_2.0", "ring_edges = 140\ncpu_s = 30\n")
+    make_run(tmp_path, "start", "ff_1v32_125_v0_0.8_vin_2.0", "ring_edges = 143\ncpu_s = 31\n")
+    make_run(tmp_path, "start", "ss_1v08_m40_v0_0.0_vin_2.0",
+             "ring_edges = 0\ncpu_s = 20\nstart: FAIL: core A's ring never toggled after EN\n")
+    page = records.starts_page(tmp_path, "make starts", "abc1234")
+    assert "at commit abc1234" in page
+    assert "| ss_1v08_m40 | 0 | - | 20 |" in page
+    assert "| ff_1v32_125 | 140 | 143 | 31 |" in page
+    assert page.index("ss_1v08_m40 |") < page.index("ff_1v32_125 |")
+    assert "- ss_1v08_m40 VOUT 0.0 V, VIN 2.0 V: core A's ring never toggled after EN" in page
+
+
+def test_start_grid_without_runs_fails(tmp_path):
+    with pytest.raises(RecordError, match="no run of start"):
+        records.starts_page(tmp_path, "make starts")
 
 
 def test_mismatch_statistics(tmp_path):
