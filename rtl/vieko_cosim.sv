@@ -23,6 +23,7 @@ module vieko_cosim (
   // until the logic next assigns the register.
   int stored_a, stored_b, slot_in;
   bit has_a, has_b, has_slot;
+  logic [15:0] period_start;
 
   initial begin
     has_a = $value$plusargs("threshold_a=%d", stored_a);
@@ -33,13 +34,16 @@ module vieko_cosim (
       if (has_a) force ctrl.threshold_a = 10'(stored_a);
       if (has_b) force ctrl.threshold_b = 10'(stored_b);
       if (has_slot) begin
-        force ctrl.period_timer = -slot_in;
+        period_start = 16'(-slot_in);
+        force ctrl.period_low = period_start[3:0];
+        force ctrl.period_high = period_start[15:4];
         force ctrl.period_on = 1'b1;
       end
       #1;
       release ctrl.threshold_a;
       release ctrl.threshold_b;
-      release ctrl.period_timer;
+      release ctrl.period_low;
+      release ctrl.period_high;
       release ctrl.period_on;
     end
   end

@@ -116,11 +116,15 @@ module vieko_ctrl #(
   // threshold. A slot whose threshold falls outside the sane range starts again and the
   // loop keeps its core.
   localparam logic [1:0] IDLE = 2'b00, SLOT_REF = 2'b01, SLOT_SUM = 2'b11, SLOT_OUT = 2'b10;
+  localparam int PERIOD_LOW = 4;
   logic [1:0]            slot;
   logic [5:0]            slot_timer;
+  logic [PERIOD_LOW-1:0] period_low;
+  logic [RECAL_LOG2-1:PERIOD_LOW] period_high;
   logic [RECAL_LOG2-1:0] period_timer;
   logic                  period_on;      // the period runs from READY on
-  logic                  slot_due, slot_window_end, slot_sane, active_sane, handover;
+  logic                  counting, slot_due, slot_window_end, slot_sane, active_sane, handover;
+  logic                  clk_slot, clk_period, run_slot, run_period;
   logic                  idle_b;         // the core in the slot, or next to have one
   logic [7:0]            idle_window;
   logic [9:0]            idle_threshold;
@@ -128,7 +132,9 @@ module vieko_ctrl #(
   assign idle_b          = !active_b;
   assign idle_window     = idle_b ? window_b : window_a;
   assign idle_threshold  = idle_b ? threshold_b : threshold_a;
-  assign slot_due        = pwr_en && (ready || period_on) && period_timer == '0 && slot == IDLE;
+  assign period_timer    = {period_high, period_low};
+  assign counting        = pwr_en && (ready || period_on);
+  assign slot_due        = counting && period_timer == '0 && slot == IDLE;
   assign slot_window_end = (slot_timer[2:0] == 3'd7);
   assign slot_sane       = idle_threshold >= 10'(SANE_LOW_Q) && idle_threshold <= 10'(SANE_HIGH_Q);
   assign active_sane     = threshold_q >= 10'(SANE_LOW_Q) && threshold_q <= 10'(SANE_HIGH_Q);
@@ -139,52 +145,74 @@ module vieko_ctrl #(
   // at the end of its slot's sum.
   assign insane = (state == SETTLE_OUT || state == RUN) && !active_sane;
 
+  // CLOCK GATES
+  // The slot's registers are clocked only from the cycle a slot is due to its handover, and
+  // the period's upper bits only when its low bits wrap. Each register still sees exactly the
+  // edges on which it would change, so the sequence is that of ungated registers.
+  assign run_slot   = slot != IDLE || slot_due;
+  assign run_period = counting && period_low == '1;
+
+  vieko_clock_gate gate_slot (.clk, .enable(run_slot), .gated_clk(clk_slot));
+  vieko_clock_gate gate_period (.clk, .enable(run_period), .gated_clk(clk_period));
+
+  // PERIOD
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      period_timer <= '0;
-      period_on    <= 1'b0;
-    end else if (pwr_en && (ready || period_on)) begin
-      period_timer <= period_timer + 1'b1;
-      period_on    <= 1'b1;
+      period_low <= '0;
+      period_on  <= 1'b0;
+    end else if (counting) begin
+      period_low <= period_low + 1'b1;
+      period_on  <= 1'b1;
     end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      slot        <= IDLE;
-      slot_timer  <= '0;
-      active_b    <= 1'b0;
+  always_ff @(posedge clk_period or negedge rst_n)
+    if (!rst_n) period_high <= '0;
+    else        period_high <= period_high + 1'b1;
+
+  // THRESHOLDS
+  // Each on its own core's clock, which runs whenever the threshold can change: core A's
+  // through start-up, and either core's through its slot.
+  always_ff @(posedge clk_a or negedge rst_n)
+    if (!rst_n)
       threshold_a <= '0;
+    else if (state == SUM_REF && window_end)
+      threshold_a <= threshold_a + 10'(window_a);
+    else if (!idle_b && slot == SLOT_REF && slot_timer == 6'd17)
+      threshold_a <= '0;
+    else if (!idle_b && slot == SLOT_SUM && slot_window_end)
+      threshold_a <= threshold_a + 10'(window_a);
+
+  always_ff @(posedge clk_b or negedge rst_n)
+    if (!rst_n)
       threshold_b <= '0;
+    else if (idle_b && slot == SLOT_REF && slot_timer == 6'd17)
+      threshold_b <= '0;
+    else if (idle_b && slot == SLOT_SUM && slot_window_end)
+      threshold_b <= threshold_b + 10'(window_b);
+
+  // SLOTS
+  always_ff @(posedge clk_slot or negedge rst_n)
+    if (!rst_n) begin
+      slot       <= IDLE;
+      slot_timer <= '0;
+      active_b   <= 1'b0;
     end else begin
       slot_timer <= slot_timer + 6'd1;
-
-      // start-up sum into core A
-      if (state == SUM_REF && window_end)
-        threshold_a <= threshold_a + 10'(window_a);
-
       case (slot)
-        IDLE:
-          if (slot_due) begin
-            slot       <= SLOT_REF;
-            slot_timer <= '0;
-          end
+        IDLE: begin
+          slot       <= SLOT_REF;
+          slot_timer <= '0;
+        end
         SLOT_REF:
           if (slot_timer == 6'd17) begin
             slot       <= SLOT_SUM;
             slot_timer <= '0;
-            if (idle_b) threshold_b <= '0;
-            else        threshold_a <= '0;
           end
-        SLOT_SUM: begin
-          if (slot_window_end) begin
-            if (idle_b) threshold_b <= threshold_b + 10'(idle_window);
-            else        threshold_a <= threshold_a + 10'(idle_window);
-          end
+        SLOT_SUM:
           if (slot_timer == 6'd31) begin
             slot       <= SLOT_OUT;
             slot_timer <= '0;
           end
-        end
         default:
           if (!slot_sane) begin
             slot       <= SLOT_REF;
