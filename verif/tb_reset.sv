@@ -5,43 +5,48 @@ module tb_reset;
   logic clk = 1'b0;
   logic en;                     // x until the first reset, as at power-up
   logic ring, phase, pwr_en, sel, ring_en, ready, calibrated;
+  logic ring_b, sel_b, ring_en_b, active_b;
   logic [9:0] threshold_q;
   logic [7:0] window_count;
 
   always #10 clk = !clk;
 
   vieko_ctrl ctrl (
-    .clk, .en, .ring, .phase, .pwr_en, .sel, .ring_en, .ready,
-    .threshold_q, .window_count, .calibrated
+    .clk, .en, .ring, .ring_b, .phase, .pwr_en, .sel, .ring_en, .sel_b, .ring_en_b, .ready,
+    .threshold_q, .window_count, .calibrated, .active_b
   );
 
-  vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring);
+  vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring, .sel_b, .ring_en_b, .ring_b);
 
   // CHECK
   // Every output bit is sampled each nanosecond while checking is on. The logic starts from
   // Icarus' own x, since neither the RTL nor this bench gives a register an initial value.
-  localparam real AFTER_PWR_EN_NS = 3000.0, EN_LOW_NS = 200.0;
+  // Checking runs through the first slot and its handover to core B.
+  localparam real AFTER_PWR_EN_NS = 3000.0, AFTER_HANDOVER_NS = 500.0, EN_LOW_NS = 200.0;
   localparam int  ENABLES = 2;
   logic checking = 1'b0;
   int   unknowns = 0, samples = 0, x_before_reset = 0;
-  logic [24:0] outputs;
+  logic [26:0] outputs;
 
-  assign outputs = {phase, pwr_en, sel, ring_en, ready, threshold_q, window_count, calibrated};
+  assign outputs = {phase, pwr_en, sel, ring_en, sel_b, ring_en_b, ready, threshold_q, window_count,
+                    calibrated, active_b};
 
   always #1 begin
     if (checking) begin
       samples++;
       if ($isunknown(outputs)) begin
         if (unknowns < 10)
-          $display("unknown at %0.0f ns: phase %b pwr_en %b sel %b ring_en %b ready %b threshold_q %b window_count %b calibrated %b",
-                   $realtime, phase, pwr_en, sel, ring_en, ready, threshold_q, window_count, calibrated);
+          $display("unknown at %0.0f ns: phase %b pwr_en %b sel %b ring_en %b sel_b %b ring_en_b %b ready %b threshold_q %b window_count %b calibrated %b active_b %b",
+                   $realtime, phase, pwr_en, sel, ring_en, sel_b, ring_en_b, ready, threshold_q, window_count,
+                   calibrated, active_b);
         unknowns++;
       end
     end else if (en === 1'bx && $isunknown(outputs))
       x_before_reset++;
   end
 
-  // Checking starts at the first CLK edge after EN rises and ends 3 us after PWR_EN
+  // Checking starts at the first CLK edge after EN rises and ends 3 us after PWR_EN or 0.5 us
+  // after the first handover, whichever is later
   task automatic enable();
     real t_pwr_en;
     en = 1'b0;
@@ -59,7 +64,18 @@ module tb_reset;
       $fatal(1, "reset test could not reach regulation");
     end
     t_pwr_en = $realtime;
-    #(AFTER_PWR_EN_NS);
+    fork
+      @(posedge active_b);
+      #20000;
+    join_any
+    disable fork;
+    if (active_b !== 1'b1) begin
+      $display("no handover to core B within 20 us of PWR_EN");
+      $fatal(1, "reset test could not reach the first slot");
+    end
+    #(AFTER_HANDOVER_NS);
+    if ($realtime < t_pwr_en + AFTER_PWR_EN_NS)
+      #(t_pwr_en + AFTER_PWR_EN_NS - $realtime);
     checking = 1'b0;
   endtask
 

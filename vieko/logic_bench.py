@@ -27,10 +27,14 @@ CHECKS = (
     "loadstep_2v0", "loadstep_3v0",
     "reset_in_calibration", "restart_after_calibration",
     "reset_in_regulation", "restart_after_regulation",
+    "reset_in_slot", "restart_after_slot",
+    "first_slot", "slot_threshold", "handover",
+    "slot_rejected", "active_rejected",
     "fast_ring_count", "fast_ring_quiet",
     "regulation_2v4_3ma",
 )
-MAIN_TESTS = ("calibration_threshold", "startup", "regulation", "loadstep", "en_dropped", "fast_ring")
+MAIN_TESTS = ("calibration_threshold", "startup", "regulation", "loadstep", "en_dropped", "first_slot",
+              "sane_range", "fast_ring")
 ACTIVITY_TESTS = ("regulation_activity",)
 FAILED_CHECKS = "failed checks:"
 
