@@ -1,11 +1,14 @@
 current_design vieko_ctrl
 
 # CLOCKS
-# RING at the ring's highest speed, 606 MHz at VRING 1.5 V, fast. Its rising and falling
-# edges each clock one Gray counter, and no path runs from one edge to the other, so the
-# duty cycle does not enter the timing.
+# RING and RING_B, one a sensor core, at the ring's highest speed, 606 MHz at VRING 1.5 V,
+# fast. The rising and falling edges of each clock one Gray counter, and no path runs from
+# one edge to the other, so the duty cycle does not enter the timing. The clock gates of the
+# cores and of the slot timers are the kit's sg13g2_lgcp_1, whose Liberty carries the gating
+# check, so the gated clocks need no constraint of their own.
 create_clock -name clk -period 20.0 [get_ports clk]
 create_clock -name ring -period 1.65 [get_ports ring]
+create_clock -name ring_b -period 1.65 [get_ports ring_b]
 set_clock_uncertainty 0.05 [all_clocks]
 
 # 5 % on-chip variation on cells and nets
@@ -25,10 +28,12 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # period without clock latency, and the hold check is dropped because the edges are unrelated.
 # The exceptions name registers, not the clock, because OpenSTA drops the pulse-width checks
 # of a clock that an exception starts from.
-set ring_registers [all_registers -clock ring]
 set clk_registers [all_registers -clock clk]
-set_max_delay 1.65 -ignore_clock_latency -from $ring_registers -to $clk_registers
-set_false_path -hold -from $ring_registers -to $clk_registers
+foreach ring_clock {ring ring_b} {
+  set ring_registers [all_registers -clock $ring_clock]
+  set_max_delay 1.65 -ignore_clock_latency -from $ring_registers -to $clk_registers
+  set_false_path -hold -from $ring_registers -to $clk_registers
+}
 
 # RESET
 # EN is asynchronous to both clocks. It is released into CLK through the synchroniser, and

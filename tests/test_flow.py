@@ -16,7 +16,8 @@ def case(name):
 def test_timing_report_known_answer():
     slacks, worst = flow.parse_timing(case("timing_slow.log"))
     assert slacks == {("setup", "clk"): 1.060881, ("hold", "clk"): 0.300426,
-                      ("setup", "ring"): 0.564094, ("hold", "ring"): 0.382856}
+                      ("setup", "ring"): 0.564094, ("hold", "ring"): 0.382856,
+                      ("setup", "ring_b"): 0.571020, ("hold", "ring_b"): 0.379513}
     assert worst == {"setup": 0.5641, "hold": 0.3004, "pulse": 0.5817}
 
 
@@ -39,6 +40,7 @@ def test_no_corner_fails():
 
 @pytest.mark.parametrize("old, new", [
     ("slack hold ring 0.382856\n", ""),
+    ("slack setup ring_b 0.571020\n", ""),
     ("slack setup ring 0.564094", "slack setup ring none"),
     ("slack setup ring 0.564094", "slack setup ring nan"),
     ("worst slack max 0.5641\n", ""),

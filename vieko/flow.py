@@ -20,7 +20,7 @@ TOP = "vieko_ctrl"
 CORES = 2
 FLOW_TIMEOUT = 1200             # s
 TOOL_TIMEOUT = 300              # s
-CLOCKS = ("clk", "ring")
+CLOCKS = ("clk", "ring", "ring_b")
 CORNERS = ("slow", "fast")      # keys of logic_power.LIBERTIES below
 CORNER_PROCESS = {"slow": "ss", "fast": "ff"}
 STAGES = ("logs", "objects", "reports", "results")
@@ -73,7 +73,7 @@ create_clock -name clk -period {period} [get_ports clk]
 read_spef {spef}
 puts "port bits [llength [all_inputs]] [llength [all_outputs]]"
 read_vcd -scope {scope} {vcd}
-report_power -digits 6
+{gates}report_power -digits 6
 """
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -257,15 +257,17 @@ def power(out, vcd_path, window):
     scope = vcd.scope_of(logic_power.instance_name())
     t0, t1 = window if window else (0.5 * vcd.end, vcd.end)
     final = results(out)
+    gates = logic_power.clock_gates(logic_power.instances(logic_power.netlist().read_text()))
     with tempfile.TemporaryDirectory(dir=out) as work:
         clipped = Path(work) / "window.vcd"
         vcd.write_window(clipped, t0, t1)
         script = POWER.format(odb=read_path(final / "6_final.odb"), liberty=logic_power.liberty("tt"),
                               period=logic_power.CLOCK_PERIOD_NS,
-                              spef=read_path(final / "6_final.spef"), scope=scope, vcd=clipped)
+                              spef=read_path(final / "6_final.spef"), scope=scope, vcd=clipped,
+                              gates=logic_power.gate_activities(vcd, scope, gates, t0, t1))
         routed = logic_power.report_mw(openroad(script, out, "power"))
-    synthesised = logic_power.estimate_mw(vcd_path, t0, t1, "tt")
-    return routed, synthesised, (t0, t1)
+    synthesised, tree, _ = logic_power.estimate(vcd_path, t0, t1, "tt")
+    return routed, synthesised, tree, (t0, t1)
 
 
 def main(argv=None):
@@ -306,11 +308,13 @@ def main(argv=None):
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
     if power_figures:
-        routed_mw, synthesised_mw, (t0, t1) = power_figures
+        routed_mw, synthesised_mw, tree_mw, (t0, t1) = power_figures
         print(f"flow: note: power over {t0 * 1e6:.3f} to {t1 * 1e6:.3f} us of {args.vcd} "
-              f"at the typical Liberty", file=sys.stderr)
+              f"at the typical Liberty; synth_clock_tree_mw is the estimate that the benches add "
+              f"to synth_logic_mw", file=sys.stderr)
         print(f"routed_logic_mw = {routed_mw:.6g}")
         print(f"synth_logic_mw = {synthesised_mw:.6g}")
+        print(f"synth_clock_tree_mw = {tree_mw:.6g}")
     else:
         print("flow: note: no VCD given, so no power figures", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
