@@ -189,3 +189,94 @@ def test_netlist_older_than_rtl_fails(tmp_path):
     os.utime(stale, (rtl - 10, rtl - 10))
     with pytest.raises(LogicPowerError, match="older"):
         logic_power.netlist(stale)
+
+
+# ACTIVITY
+def test_activity_known_answer():
+    vcd = logic_power.Vcd(CASES / "window.vcd")
+    assert vcd.activity("top/ctrl", "clk", 0.0, 40e-9) == pytest.approx((1e8, 0.5))
+    assert vcd.activity("top/ctrl", "en", 10e-9, 50e-9) == pytest.approx((2.5e7, 0.75))
+    assert vcd.activity("top/ctrl", "ring", 0.0, 50e-9) == pytest.approx((0.0, 0.0))
+
+
+@pytest.mark.parametrize("scope, name", [("top/ctrl", "gate"), ("top/dut", "clk"), ("top/ctrl", "count")])
+def test_activity_of_a_missing_or_vector_signal_fails(scope, name):
+    with pytest.raises(LogicPowerError):
+        logic_power.Vcd(CASES / "window.vcd").activity(scope, name, 0.0, 40e-9)
+
+
+def test_gate_enable_missing_from_the_vcd_fails():
+    gates = [("gate_a.gate", "gate_a", "clk_a")]
+    with pytest.raises(LogicPowerError, match="gate_a"):
+        logic_power.gate_activities(logic_power.Vcd(CASES / "window.vcd"), "top/ctrl", gates, 0.0, 40e-9)
+
+
+# CLOCK TREES
+@pytest.mark.parametrize("sinks, buffers", [(0, 0), (1, 1), (8, 1), (9, 3), (64, 9), (148, 23)])
+def test_tree_buffers_known_answer(sinks, buffers):
+    assert logic_power.tree_buffers(sinks) == buffers
+
+
+def test_clock_sinks_follow_gates_and_inverters():
+    cells = logic_power.instances((CASES / "clock_netlist.v").read_text())
+    gates = logic_power.clock_gates(cells)
+    assert gates == [("gate_a.gate", "gate_a", "clk_a")]
+    sinks = logic_power.clock_sinks(cells, gates)
+    assert sinks["clk"] == (4, ["sg13g2_lgcp_1/CLK", "sg13g2_dfrbpq_1/CLK"])
+    assert sinks["ring"] == (2, ["sg13g2_inv_1/A", "sg13g2_dfrbpq_1/CLK"])
+    assert sinks["ring_b"] == (0, [])
+
+
+def test_clock_gate_without_its_pins_fails():
+    with pytest.raises(LogicPowerError, match="gate_a"):
+        logic_power.clock_gates([("sg13g2_lgcp_1", "gate_a.gate", {"CLK": "clk", "GATE": "d"})])
+
+
+TREE_REPORT = """\
+probe begin
+     Internal    Switching      Leakage        Total
+        Power        Power        Power        Power (Watts)
+----------------------------------------------------
+ 1.000000e-06 3.600000e-06 1.000000e-10 4.600100e-06 tree_probe
+probe end
+pin capacitance sg13g2_buf_1/A 0.002
+pin capacitance sg13g2_dfrbpq_1/CLK 0.003
+"""
+
+
+def test_clock_tree_known_answer():
+    # 16 CLK sinks, 10 of them on the port: 3 buffers of 10 fJ a transition at 1e8 transitions a
+    # second, and (30 fF of pins + 16 sinks of wire + 6 fF of buffer inputs) at 1.2 V
+    sinks = {"clk": (16, ["sg13g2_dfrbpq_1/CLK"] * 10), "ring": (0, []), "ring_b": (0, [])}
+    densities = {"clk": 1e8, "ring": 0.0, "ring_b": 0.0}
+    tree, probe, buffers = logic_power.clock_tree_mw(TREE_REPORT, sinks, densities, 1.2)
+    switched = 30e-15 + 16 * logic_power.TREE_WIRE_PF_PER_SINK * 1e-12 + 6e-15
+    assert buffers == 3
+    assert tree == pytest.approx(1e3 * 1e8 * (3 * 10e-15 + 0.72 * switched), rel=1e-6)
+    assert probe == pytest.approx(4.6001e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tree_probe\n", "other\n"),
+    ("pin capacitance sg13g2_dfrbpq_1/CLK 0.003\n", ""),
+    ("probe end\n", ""),
+    ("sg13g2_buf_1/A 0.002", "sg13g2_buf_1/A 0.0"),
+])
+def test_garbled_tree_report_fails(old, new):
+    sinks = {"clk": (16, ["sg13g2_dfrbpq_1/CLK"] * 10)}
+    with pytest.raises(LogicPowerError):
+        logic_power.clock_tree_mw(TREE_REPORT.replace(old, new), sinks, {"clk": 1e8}, 1.2)
+
+
+def test_estimate_adds_the_clock_trees(logic_vcd, capsys):
+    logic, tree, buffers = logic_power.estimate(logic_vcd, 5e-6, 8e-6, "tt")
+    assert 0.02 < tree < 0.5 and buffers > 20
+    assert logic_power.estimate_mw(logic_vcd, 5e-6, 8e-6, "tt") == pytest.approx(logic + tree)
+    assert "estimate of the clock trees" in capsys.readouterr().err
+
+
+def test_gated_core_follows_its_enable(logic_vcd):
+    # the synthetic run's first slot runs both cores from 3.09 to 4.41 us, and core B alone after
+    both, _, _ = logic_power.estimate(logic_vcd, 3.2e-6, 4.2e-6, "tt")
+    one, _, _ = logic_power.estimate(logic_vcd, 5e-6, 8e-6, "tt")
+    assert one < both - 0.1

@@ -25,6 +25,17 @@ TOP = "vieko_ctrl"
 CLOCK_PERIOD_NS = 20.0
 TOOL_TIMEOUT = 600              # s
 PORTS = ("clk", "en", "ring")   # inputs every scope of the logic must hold
+RING_PORTS = ("ring", "ring_b")
+CLOCK_GATE = "sg13g2_lgcp_1"
+GATE_ENABLE = "enable"          # the enable of vieko_clock_gate in the RTL
+
+# CLOCK TREES
+# The flow builds every tree of sg13g2_buf_1 with at most eight sinks a buffer. The routed CLK
+# tree of the logic flow notes (Power) held 0.46 pF of wire for 140 sinks.
+TREE_BUFFER = "sg13g2_buf_1"
+TREE_FANOUT = 8
+TREE_WIRE_PF_PER_SINK = 0.46 / 140
+TREE_PROBE_LOAD_PF = 0.05
 
 # The kit's cells first, so the clock gates instantiated in the RTL resolve
 SYNTHESIS = """\
@@ -45,8 +56,27 @@ read_verilog {netlist}
 link_design {top}
 create_clock -name clk -period {period} [get_ports clk]
 puts "port bits [llength [all_inputs]] [llength [all_outputs]]"
-read_vcd -scope {scope} {vcd}
-report_power -digits 6
+{probe}read_vcd -scope {scope} {vcd}
+{gates}report_power -digits 6
+{probe_report}"""
+
+# One tree buffer on CLK with a typical load, for its internal energy. It is made before the
+# activities are found, and its own power is taken off the total.
+PROBE = """\
+make_instance tree_probe {buffer}
+make_net tree_probe_out
+connect_pin clk tree_probe/A
+connect_pin tree_probe_out tree_probe/X
+set_load {load} [get_nets tree_probe_out]
+"""
+
+PROBE_REPORT = """\
+puts "probe begin"
+report_power -instances [get_cells tree_probe] -digits 6
+puts "probe end"
+foreach pin {{{pins}}} {{
+  puts "pin capacitance $pin [get_property [get_lib_pins */$pin] capacitance]"
+}}
 """
 
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
@@ -260,6 +290,35 @@ class Vcd:
                                   f"with ports {', '.join(PORTS)}, found {len(matches)}")
         return matches[0]
 
+    def activity(self, scope, name, t0, t1):
+        """Transitions per second and the fraction of time high of one bit over [t0, t1]."""
+        identifier = self.scopes.get(scope, {}).get(name)
+        if identifier is None:
+            raise LogicPowerError(f"{self.path}: no {name} in scope {scope}")
+        start, stop = round(t0 / self.tick), round(t1 / self.tick)
+        if not stop > start:
+            raise LogicPowerError(f"empty activity window [{t0:e}, {t1:e}] s")
+        # x and z count as low and their edges as none
+        value, since, high, transitions = None, start, 0, 0
+        for time, changed, new in self.events:
+            if changed != identifier:
+                continue
+            if new not in SCALAR_VALUES:
+                raise LogicPowerError(f"{self.path}: {scope}/{name} is not one bit")
+            if time > stop:
+                break
+            if time <= start:
+                value = new
+                continue
+            if value == "1":
+                high += time - since
+            if {value, new} == {"0", "1"}:
+                transitions += 1
+            value, since = new, time
+        if value == "1":
+            high += stop - since
+        return transitions / (t1 - t0), high / (stop - start)
+
     # Keep the state at t0 as the initial values and the changes in (t0, t1], shifted to start
     # at zero. OpenSTA takes the activity over the span between the first and last time stamps.
     def write_window(self, path, t0, t1):
@@ -321,7 +380,111 @@ def report_mw(output):
     return 1e3 * watts
 
 
-def estimate_mw(vcd_path, t0, t1, process):
+# NETLIST CELLS
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
+CONNECTION = re.compile(r"\.(\w+)\(([^()]*)\)")
+
+
+def instances(text):
+    """(cell, instance, {pin: net}) of every cell in a flat netlist."""
+    found = []
+    for cell, name, pins in INSTANCE.findall(text):
+        if cell in ("module", "input", "output", "wire", "assign"):
+            continue
+        found.append((cell, name.lstrip("\\"), {pin: net.strip() for pin, net in CONNECTION.findall(pins)}))
+    return found
+
+
+def clock_gates(cells):
+    """Clock gates of the netlist as (instance, VCD scope of its RTL gate, gated net)."""
+    gates = []
+    for cell, name, pins in cells:
+        if cell == CLOCK_GATE:
+            if "." not in name or not all(pin in pins for pin in ("CLK", "GATE", "GCLK")):
+                raise LogicPowerError(f"clock gate {name} does not follow vieko_clock_gate")
+            gates.append((name, name.rsplit(".", 1)[0].replace(".", "/"), pins["GCLK"]))
+    return gates
+
+
+def gate_activities(vcd, scope, gates, t0, t1):
+    """set_power_activity on each clock gate's enable from the VCD. OpenSTA reads no internal
+    net of the VCD and would otherwise guess the enable's duty from the logic around it."""
+    lines = []
+    for name, path, _ in gates:
+        density, duty = vcd.activity(f"{scope}/{path}", GATE_ENABLE, t0, t1)
+        lines.append(f"set_power_activity -pins [get_pins {{{name}/GATE}}] "
+                     f"-density {density * 1e-9:.6g} -duty {duty:.6g}")
+    return "".join(f"{line}\n" for line in lines)
+
+
+def tree_buffers(sinks):
+    """Buffers of a tree that clusters at most TREE_FANOUT sinks on each buffer, level by level."""
+    if sinks <= 0:
+        return 0
+    total, level = 0, sinks
+    while True:
+        level = math.ceil(level / TREE_FANOUT)
+        total += level
+        if level == 1:
+            return total
+
+
+def clock_sinks(cells, gates):
+    """For CLK and each ring: every sink the tree drives, and the cell pins on the port's own
+    net (the gated nets' pins OpenSTA already switches at the gate's rate)."""
+    gated = {net for _, _, net in gates}
+    roots = {"clk": ({"clk"} | gated)}
+    roots.update({port: {port} for port in RING_PORTS})
+    sinks = {}
+    for root, nets in roots.items():
+        count, own = 0, []
+        for cell, _, pins in cells:
+            for pin, net in pins.items():
+                if net in nets and pin not in ("GCLK", "X", "Y", "Q"):
+                    count += 1
+                    if net == root:
+                        own.append(f"{cell}/{pin}")
+        sinks[root] = (count, own)
+    return sinks
+
+
+def report_section(output, name):
+    found = re.findall(rf"^{name} begin$(.*?)^{name} end$", output, re.MULTILINE | re.DOTALL)
+    if len(found) != 1:
+        raise LogicPowerError(f"OpenSTA report has {len(found)} {name} sections")
+    return found[0]
+
+
+def clock_tree_mw(output, sinks, densities, vdd):
+    """Clock trees of sg13g2_buf_1: the buffers' internal energy from the probe, and the
+    buffers' inputs, the wire and the port's own sink pins switched at each root's rate."""
+    number = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+    probe = re.search(rf"^\s*{number}\s+{number}\s+{number}\s+{number}\s+tree_probe$",
+                      report_section(output, "probe"), re.MULTILINE)
+    if not probe:
+        raise LogicPowerError("OpenSTA gave no power of the tree probe")
+    probe_total = float(probe.group(4))
+    energy = float(probe.group(1)) / (2.0 / (1e-9 * CLOCK_PERIOD_NS))
+    capacitance = {pin: float(value) * 1e-12 for pin, value in
+                   re.findall(rf"^pin capacitance (\S+) {number}$", output, re.MULTILINE)}
+    needed = {pin for _, own in sinks.values() for pin in own} | {f"{TREE_BUFFER}/A"}
+    if not needed <= set(capacitance):
+        raise LogicPowerError(f"OpenSTA gave no capacitance of {', '.join(sorted(needed - set(capacitance)))}")
+    if not (energy > 0 and all(value > 0 for value in capacitance.values())):
+        raise LogicPowerError("OpenSTA gave a tree buffer energy or a pin capacitance of zero")
+
+    total, buffers = 0.0, 0
+    for root, (count, own) in sinks.items():
+        count_buffers = tree_buffers(count)
+        switched = (sum(capacitance[pin] for pin in own) + count * TREE_WIRE_PF_PER_SINK * 1e-12
+                    + count_buffers * capacitance[f"{TREE_BUFFER}/A"])
+        total += densities[root] * (count_buffers * energy + 0.5 * vdd ** 2 * switched)
+        buffers += count_buffers
+    return 1e3 * total, 1e3 * probe_total, buffers
+
+
+def estimate(vcd_path, t0, t1, process):
+    """The synthesised logic's OpenSTA power and a clock-tree estimate, both in mW."""
     vcd_path = Path(vcd_path)
     if not vcd_path.is_file():
         raise LogicPowerError(f"{vcd_path} is missing")
@@ -336,15 +499,39 @@ def estimate_mw(vcd_path, t0, t1, process):
     if Path(sta).name == "openroad":
         preamble = "".join(f"read_lef {kit_file(lef)}\n" for lef in LEF)
 
+    cells = instances(design.read_text())
+    gates = clock_gates(cells)
+    sinks = clock_sinks(cells, gates)
+    densities = {"clk": 2.0 / (1e-9 * CLOCK_PERIOD_NS)}
+    for port in RING_PORTS:
+        densities[port] = vcd.activity(scope, port, t0, t1)[0]
+    pins = sorted({pin for _, own in sinks.values() for pin in own} | {f"{TREE_BUFFER}/A"})
+
     with tempfile.TemporaryDirectory() as work:
         work = Path(work)
         window = work / "window.vcd"
         vcd.write_window(window, t0, t1)
         script = work / "power.tcl"
-        script.write_text(preamble + POWER.format(liberty=library, netlist=design, top=TOP,
-                                                  period=CLOCK_PERIOD_NS, scope=scope, vcd=window))
+        probe = PROBE.format(buffer=TREE_BUFFER, load=TREE_PROBE_LOAD_PF)
+        script.write_text(preamble + POWER.format(
+            liberty=library, netlist=design, top=TOP, period=CLOCK_PERIOD_NS, scope=scope, vcd=window,
+            probe=probe, gates=gate_activities(vcd, scope, gates, t0, t1),
+            probe_report=PROBE_REPORT.format(pins=" ".join(pins))))
         output = run([sta, "-no_init", "-no_splash", "-exit", str(script)], work, "OpenSTA")
-    return report_mw(output)
+    tree, probe_mw, buffers = clock_tree_mw(output, sinks, densities, LIBERTIES[process][1])
+    return report_mw(output) - probe_mw, tree, buffers
+
+
+def estimate_mw(vcd_path, t0, t1, process):
+    """What the benches add for the logic: the synthesised estimate and its clock trees."""
+    logic, tree, buffers = estimate(vcd_path, t0, t1, process)
+    print(f"logic_power: note: of the logic's {logic + tree:.3f} mW, {tree:.3f} mW is an estimate of "
+          f"the clock trees ({buffers} {TREE_BUFFER} of eight sinks each, "
+          f"{TREE_WIRE_PF_PER_SINK * 1e3:.1f} fF of wire a sink, energies and pins from the Liberty). "
+          f"The trees are counted at the full clock rate behind the clock gates too, because the "
+          f"estimate does not see what a gate saves in the buffers after it; the gated "
+          f"flip-flops follow each gate's enable in the VCD.", file=sys.stderr)
+    return logic + tree
 
 
 def main(argv=None):
