@@ -126,11 +126,9 @@ module vieko_ctrl #(
   logic                  counting, slot_due, slot_window_end, slot_sane, active_sane, handover;
   logic                  clk_slot, clk_period, run_slot, run_period;
   logic                  idle_b;         // the core in the slot, or next to have one
-  logic [7:0]            idle_window;
   logic [9:0]            idle_threshold;
 
   assign idle_b          = !active_b;
-  assign idle_window     = idle_b ? window_b : window_a;
   assign idle_threshold  = idle_b ? threshold_b : threshold_a;
   assign period_timer    = {period_high, period_low};
   assign counting        = pwr_en && (ready || period_on);
@@ -199,10 +197,11 @@ module vieko_ctrl #(
     end else begin
       slot_timer <= slot_timer + 6'd1;
       case (slot)
-        IDLE: begin
-          slot       <= SLOT_REF;
-          slot_timer <= '0;
-        end
+        IDLE:
+          if (slot_due) begin
+            slot       <= SLOT_REF;
+            slot_timer <= '0;
+          end
         SLOT_REF:
           if (slot_timer == 6'd17) begin
             slot       <= SLOT_SUM;
