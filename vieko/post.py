@@ -60,7 +60,8 @@ class Run:
             raise BenchError(f"logic power estimate is {estimate} mW")
         library = Path(logic_power.LIBERTIES[self.process][0]).name
         print(f"{self.bench}: note: logic_mw is an OpenSTA estimate from the synthesised logic "
-              f"and this run's switching activity with {library}, added to the 1.2 V rail",
+              f"and this run's switching activity with {library}, with an estimate of its clock trees, "
+              f"added to the 1.2 V rail",
               file=sys.stderr)
         if left_out:
             print(f"{self.bench}: note: logic_mw leaves out {left_out}", file=sys.stderr)
