@@ -1,6 +1,6 @@
 # Control logic
 
-The logic in rtl/vieko_ctrl.sv calibrates the ring sensor after EN and then regulates VOUT by pulse-density control of single PHASE toggles on the 50 MHz clock. It is one synthesisable module. The co-simulation top wraps it for d_cosim with one input vector (ring, en, clk) and one output vector (ready, ring_en, sel, pwr_en, phase), and writes logic.vcd into the run folder for the power estimate.
+The logic in rtl/vieko_ctrl.sv calibrates the ring sensor after EN and then regulates VOUT by pulse-density control of single PHASE toggles on the 50 MHz clock. Two identical sensor cores take turns: one senses VOUT for the loop while the other is calibrated on VREF in a background slot, so the regulation point follows the die's temperature after start-up. The logic is one synthesisable module with a sensing submodule per core and a clock-gate wrapper. The co-simulation top wraps it for d_cosim with one input vector (ring_b, ring, en, clk) and one output vector (ready, ring_en_b, sel_b, ring_en, sel, pwr_en, phase), and writes logic.vcd into the run folder for the power estimate.
 
 ## Sensing
 
@@ -10,16 +10,39 @@ The six bits are sampled once per clock cycle. The difference from the previous 
 
 The sliding window is the sum of the last eight cycle counts and is refreshed every cycle. Seven past counts are kept in a shift register with a running total of them, and the current cycle's count is added to the total.
 
+Each core has its own Gray counters, samples and sliding window (vieko_sense), on a clock that runs only while its ring runs. The loop reads the active core's window and threshold through one multiplexer on ACTIVE_B.
+
 ## Calibration
 
 | Step | Cycles | SEL | PWR_EN |
 |---|---|---|---|
 | settle on VREF | 18 | 1 | 0 |
 | sum four windows into the threshold | 32 | 1 | 0 |
-| settle on VOUT | 10 | 0 | 0 |
+| settle on VOUT | 16 | 0 | 0 |
 | regulate | from then on | 0 | 1 |
 
-RING_EN follows the synchronised reset, so the ring starts two cycles after EN rises. The threshold is the sum of four windows, so it is held in quarter counts. The states are Gray-ordered, so SEL and PWR_EN are decoded from a single changing state bit and cannot glitch. EN low resets every register at once.
+Start-up calibrates core A alone, so the start-up time and the load on VREF are those of a single core. Core A's ring starts two cycles after EN rises, with the synchronised reset. VRING takes 198 ns to follow VOUT at 0.45 V at slow_cold (sensor bench, mux_settle_ns), so the wait on VOUT is sixteen cycles, in start-up and in every slot. The threshold is the sum of four windows, so it is held in quarter counts. The states are Gray-ordered, so SEL and PWR_EN are decoded from a single changing state bit and cannot glitch. EN low resets every register at once.
+
+## Background slots
+
+From the cycle READY rises, a slot comes every 2^RECAL_LOG2 cycles (RECAL_LOG2 = 16, 1.31 ms). A slot runs on the idle core while the active core keeps sensing for the loop, so the loop is never blind.
+
+| Slot step | Cycles | Idle core's ring | Idle core's SEL |
+|---|---|---|---|
+| settle on VREF | 18 | on | 1 |
+| sum four windows into its own threshold | 32 | on | 1 |
+| settle on VOUT | 16 | on | 0 |
+| handover | one edge | stays on | 0 |
+
+At the handover edge ACTIVE_B changes, so the loop's count and threshold both move to the fresh core, and the other core's ring stops. The sliding window never holds one ring's counts against the other ring's threshold, so the error steps only by the difference of the two cores' calibration residuals. The handover bench at tt, VIN 2.4 V, 3 mA reads a step of 0.99 mV between the 1.5 us means on either side (`signoff sim signoff/vieko.toml handover --corner tt` at commit 08c1d64).
+
+A core's counters keep their state while its ring is stopped. The first cycle after its clock returns sees only the edges of the ring's last cycle, and the 18 settling cycles flush them from the window.
+
+Every threshold is held to 30 to 100 counts per window (120 to 400 quarter counts), the range that the corners allow with margin (40 to 80). A slot whose threshold falls outside it at the end of its sum starts again, and the loop keeps its core. An active threshold outside it, checked from the end of the start-up sum on, restarts calibration through the reset synchroniser, so PWR_EN falls and every switch opens.
+
+The slot's registers and the period's upper twelve bits are on clock gates (sg13g2_lgcp_1 in synthesis, a latch and an AND in simulation). The slot's clock runs from the cycle a slot is due to its handover, and the period's upper bits advance when the four low bits wrap. Each threshold is on its own core's clock.
+
+Benches that start mid-life set the stored state in the co-simulation top, never in the logic. Plusargs +threshold_a and +threshold_b (quarter counts) and +slot_in (cycles from PWR_EN to the first slot) are forced into the registers once, when PWR_EN first rises, and released a picosecond later.
 
 ## Start-up
 
@@ -176,3 +199,5 @@ The budget of 0.2 mW is not met. The reductions to 126 flip-flops were:
 - a 3-bit toggle gap instead of 4 bits (the centring has since restored the fourth bit).
 
 The estimate annotates only the ports from the VCD and propagates activity inside. Nearly all of it is clock-pin power of sg13g2_dfrbpq_1, about 2.7 uW per flip-flop on the 50 MHz clock and about 12 uW on the ring at tt, whatever the data does. Enables and gated clocks therefore do not lower the figure. A test design with an AND-gated clock still showed full clock power on every gated flip-flop. The six ring flip-flops cost about 70 uW at tt, so 0.2 mW would leave room for about 47 flip-flops on the clock. The sliding window alone needs 43. Reaching the budget would need a cheaper window or fewer bits of state, which changes the control law.
+
+With the second core the logic has four clock gates. Its OpenSTA estimate at tt, over 6.06 to 7.6 us of the logic bench's regulation run (VIN 2.4 V, 3 mA, after the handover, one core sensing), is 0.505 mW against 0.46 mW for the single core, and 0.585 mW before the slot's registers and the period's upper bits were gated. During a slot both cores run and the estimate is 0.83 mW, but a slot takes 66 cycles in 65,536. `read_vcd` annotates only the ports, so the estimate sets each gate's enable activity from the VCD. The clock trees add 0.119 mW by an estimate of sg13g2_buf_1 buffers at eight sinks each with 3.3 fF of wire a sink, which keeps the ungated figure for the buffers behind a gate. The routed logic from the same activity draws 0.616 mW (flow/run.sh with that VCD). The benches' logic_mw now includes the trees.
