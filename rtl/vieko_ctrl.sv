@@ -73,10 +73,17 @@ module vieko_ctrl #(
   assign window_end = (timer[2:0] == 3'd7);
   assign ready_end  = (timer == 7'd79);
 
+  // START-UP CLOCK
+  // The sequence, its timer, the start-up rate and the READY sum stop for good once READY
+  // is set, so their clock is gated off from then until the next reset.
+  logic clk_start;
+
+  vieko_clock_gate gate_start (.clk, .enable(!ready), .gated_clk(clk_start));
+
   // START-UP CALIBRATION
   // Core A alone. VRING takes up to 198 ns to follow VOUT at 0.45 V at slow_cold, so
   // SETTLE_OUT waits sixteen cycles.
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_start or negedge rst_n)
     if (!rst_n) begin
       state       <= SETTLE_REF;
       timer       <= '0;
@@ -367,10 +374,20 @@ module vieko_ctrl #(
 
   assign learn = isolated && gap == 4'd9;
 
+  // HALF PACKET
+  // Written only on the learning cycle, so its clock is gated to that cycle
+  logic clk_learn;
+
+  vieko_clock_gate gate_learn (.clk, .enable(pwr_en && learn), .gated_clk(clk_learn));
+
+  always_ff @(posedge clk_learn or negedge rst_n)
+    if (!rst_n) half_packet <= '0;
+    else        half_packet <= centre_sum[5:1];
+
   // START-UP RATE
   // The start-up toggles averaged over about sixteen cycles, 240 at a toggle every cycle.
   // It is frozen once the count approaches.
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_start or negedge rst_n)
     if (!rst_n)
       startup_rate <= '0;
     else if (pwr_en && !approached)
@@ -384,7 +401,6 @@ module vieko_ctrl #(
       approached  <= 1'b0;
       accumulator <= '0;
       integral    <= '0;
-      half_packet <= '0;
       isolated    <= 1'b0;
       paced       <= 1'b0;
     end else if (pwr_en) begin
@@ -397,8 +413,6 @@ module vieko_ctrl #(
         paced    <= (gap == 4'd1);
       end else if (gap != 4'd15)
         gap <= gap + 4'd1;
-      if (learn)
-        half_packet <= centre_sum[5:1];
 
       // An overflow withheld by a high count stays pending until the count drops. A forced
       // toggle empties the accumulator, so the toggle that it was building up to is not
@@ -423,7 +437,7 @@ module vieko_ctrl #(
   assign ready_error = $signed({1'b0, mean_sum + 12'(cycle_count), 2'b00})
                      - $signed({2'b00, threshold_q, 3'b000}) - $signed({4'b0000, threshold_q, 1'b0});
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_start or negedge rst_n)
     if (!rst_n) begin
       mean_sum <= '0;
       ready    <= 1'b0;

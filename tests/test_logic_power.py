@@ -222,9 +222,19 @@ def test_clock_sinks_follow_gates_and_inverters():
     gates = logic_power.clock_gates(cells)
     assert gates == [("gate_a.gate", "gate_a", "clk_a")]
     sinks = logic_power.clock_sinks(cells, gates)
-    assert sinks["clk"] == (4, ["sg13g2_lgcp_1/CLK", "sg13g2_dfrbpq_1/CLK"])
+    assert sinks["clk"] == (2, ["sg13g2_lgcp_1/CLK", "sg13g2_dfrbpq_1/CLK"])
+    assert sinks["clk_a"] == (2, [])
     assert sinks["ring"] == (2, ["sg13g2_inv_1/A", "sg13g2_dfrbpq_1/CLK"])
     assert sinks["ring_b"] == (0, [])
+
+
+def test_gated_tree_switches_at_its_enable_duty():
+    # The same 16 sinks behind a gate open a quarter of the time cost a quarter of the tree
+    sinks = {"clk": (0, []), "clk_a": (16, [])}
+    full = logic_power.clock_tree_mw(TREE_REPORT, sinks, {"clk": 1e8, "clk_a": 1e8}, 1.2)[0]
+    quarter = logic_power.clock_tree_mw(TREE_REPORT, sinks, {"clk": 1e8, "clk_a": 0.25e8}, 1.2)[0]
+    assert quarter == pytest.approx(0.25 * full, rel=1e-9)
+    assert full > 0
 
 
 def test_clock_gate_without_its_pins_fails():

@@ -430,19 +430,19 @@ def tree_buffers(sinks):
 
 
 def clock_sinks(cells, gates):
-    """For CLK and each ring: every sink the tree drives, and the cell pins on the port's own
-    net (the gated nets' pins OpenSTA already switches at the gate's rate)."""
+    """For CLK, each gated clock and each ring: every sink its tree drives, and the cell pins on
+    an ungated root's own net (a gated net's pins OpenSTA already switches at the gate's rate)."""
+    roots = {"clk": "clk", **{net: net for _, _, net in gates}}
+    roots.update({port: port for port in RING_PORTS})
     gated = {net for _, _, net in gates}
-    roots = {"clk": ({"clk"} | gated)}
-    roots.update({port: {port} for port in RING_PORTS})
     sinks = {}
-    for root, nets in roots.items():
+    for root in roots:
         count, own = 0, []
         for cell, _, pins in cells:
             for pin, net in pins.items():
-                if net in nets and pin not in ("GCLK", "X", "Y", "Q"):
+                if net == root and pin not in ("GCLK", "X", "Y", "Q"):
                     count += 1
-                    if net == root:
+                    if root not in gated:
                         own.append(f"{cell}/{pin}")
         sinks[root] = (count, own)
     return sinks
@@ -502,7 +502,10 @@ def estimate(vcd_path, t0, t1, process):
     cells = instances(design.read_text())
     gates = clock_gates(cells)
     sinks = clock_sinks(cells, gates)
+    # A gated tree switches on the cycles its gate's enable lets through
     densities = {"clk": 2.0 / (1e-9 * CLOCK_PERIOD_NS)}
+    for _, path, net in gates:
+        densities[net] = densities["clk"] * vcd.activity(f"{scope}/{path}", GATE_ENABLE, t0, t1)[1]
     for port in RING_PORTS:
         densities[port] = vcd.activity(scope, port, t0, t1)[0]
     pins = sorted({pin for _, own in sinks.values() for pin in own} | {f"{TREE_BUFFER}/A"})
@@ -528,9 +531,8 @@ def estimate_mw(vcd_path, t0, t1, process):
     print(f"logic_power: note: of the logic's {logic + tree:.3f} mW, {tree:.3f} mW is an estimate of "
           f"the clock trees ({buffers} {TREE_BUFFER} of eight sinks each, "
           f"{TREE_WIRE_PF_PER_SINK * 1e3:.1f} fF of wire a sink, energies and pins from the Liberty). "
-          f"The trees are counted at the full clock rate behind the clock gates too, because the "
-          f"estimate does not see what a gate saves in the buffers after it; the gated "
-          f"flip-flops follow each gate's enable in the VCD.", file=sys.stderr)
+          f"A tree behind a clock gate switches for the fraction of cycles that the gate's enable "
+          f"is high in the VCD, as do the gated flip-flops.", file=sys.stderr)
     return logic + tree
 
 
