@@ -2,18 +2,19 @@
 
 * The command completes this deck with the temperature, the code deposited into core A and the
 * VOUT precharge, and gives the logic's model its plusargs.
-.param ten=0.1u iload=4m
+* EN rises at 20 ns, not the fixture's 0.1 us, because the run is held to 8 CPU minutes
+.param ten=20n iload=4m
 .include $ROOT/circuits/vieko.sp
 .include $ROOT/benches/converter.inc
 
 * load switched on with PWR_EN
 Bload_a load_a 0 V = {iload} * 0.5 * (1 + tanh(40 * (v(xdut.pwr_en) - {vdd / 2})))
 
-* PWR_EN comes near 1.47 us and the handover 67 cycles later, near 2.81 us, so the run ends
-* about 2.1 us after it.
+* PWR_EN comes near 1.37 us and the handover 67 cycles later, near 2.71 us. The run ends
+* 2.02 us after it, which the 1.5 us mean after the handover needs, with 0.5 us to settle.
 .control
 save vout xdut.phase xdut.pwr_en xdut.ring_en xdut.ring_en_b xdut.sel_b
-tran 0.25n 4.9u 0 1n
+tran 0.25n 4.73u 0 1n
 rusage time
 let phase = v(xdut.phase)
 let pwr_en = v(xdut.pwr_en)

@@ -29,34 +29,41 @@ Xload ring_load ring vdd 0 sg13g2_inv_1
 .control
 save ring vdd
 let window = 160e-9
-let periods = 10
 let settle = 30e-9
+let periods = 10
 let half = 0
 let count = 0
+let span = 0
+let run = 0
 
 * VREF
+* ss at 125 C is the slowest ring here, near 125 MHz, so ten periods end by 110 ns.
 alterparam selref = 1
 reset
-tran 20p 150n
+tran 20p 120n
 let half = mean(v(vdd))/2
 meas tran tper trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=11
 let count = 2*window*periods/tper
 echo "core_point vref $&count"
 
 * VOUT SWEEP
-* At 125 C and ss the ring near 0.78 V runs above 100 MHz, so ten periods fit in 150 ns.
+* Five periods a point, each run 1.25 times the previous, slower point's period long. The
+* count is nearly straight in VOUT, so 100 mV steps place the held level within about 0.5 mV.
 if sweep > 0
+  let span = 1.25*tper/periods
+  let periods = 5
   alterparam selref = 0
-  foreach mv 780 820 860 900 940 980 1020 1060 1100
+  foreach mv 800 900 1000 1100
+    let run = settle + (periods + 1)*span
     alterparam vout_mv = $mv
     reset
-    tran 20p 150n
-    meas tran tper trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=11
+    tran 20p $&run
+    meas tran tper trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=6
     let count = 2*window*periods/tper
     echo "core_point $mv $&count"
+    let span = 1.25*tper/periods
   end
 end
-rusage time
 .endc
 
 .end
