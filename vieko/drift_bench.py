@@ -55,7 +55,8 @@ def logic_model(code_q):
 # The fixture's own logic model is replaced, so the plusargs reach the co-simulation top
 def converter_deck(header, netlist, code_q, vout_held):
     text = complete(CONVERTER_DECK, header, netlist, [f".temp {HOT_C:g}", f".ic v(vout)={vout_held:.6f}"])
-    text, replaced = LOGIC_MODEL.subn(logic_model(code_q).replace("\\", "\\\\"), text)
+    model = logic_model(code_q)
+    text, replaced = LOGIC_MODEL.subn(lambda found: model, text)
     if replaced != 1:
         raise DriftError(f"the converter deck holds {replaced} vieko_logic models, one expected")
     return text
