@@ -30,34 +30,34 @@ Xload ring_load ring vdd 0 sg13g2_inv_1
 save ring vdd
 let window = 160e-9
 let settle = 30e-9
-let periods = 10
+let periods = 5
 let half = 0
 let count = 0
 let span = 0
 let run = 0
 
 * VREF
-* ss at 125 C is the slowest ring here, near 125 MHz, so ten periods end by 110 ns.
+* ss at 125 C is the slowest ring here, near 125 MHz, so five periods end by 70 ns.
 alterparam selref = 1
 reset
-tran 20p 120n
+tran 20p 80n
 let half = mean(v(vdd))/2
-meas tran tper trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=11
+meas tran tper trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=6
 let count = 2*window*periods/tper
 echo "core_point vref $&count"
 
 * VOUT SWEEP
-* Five periods a point, each run 1.25 times the previous, slower point's period long. The
-* count is nearly straight in VOUT, so 100 mV steps place the held level within about 0.5 mV.
+* Each run is 1.25 times the previous, slower point's period long. The count is nearly straight
+* in VOUT and only places the precharge, so three points 150 mV apart and 50 ps steps, which
+* read about 0.1 % low, place the held level within about 2 mV.
 if sweep > 0
   let span = 1.25*tper/periods
-  let periods = 5
   alterparam selref = 0
-  foreach mv 800 900 1000 1100
+  foreach mv 800 950 1100
     let run = settle + (periods + 1)*span
     alterparam vout_mv = $mv
     reset
-    tran 20p $&run
+    tran 50p $&run
     meas tran tper trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=6
     let count = 2*window*periods/tper
     echo "core_point $mv $&count"
