@@ -48,6 +48,25 @@ module vieko_cosim (
     end
   end
 
+  // STORED THRESHOLD AT START-UP
+  // With +skip_reference and +threshold_a= a bench that holds a stored code skips the start-up
+  // sum on VREF: one cycle after the reset is released, core A's threshold takes the code and
+  // the sequence jumps to its sixteen cycles of settling on VOUT.
+  initial begin
+    if ($test$plusargs("skip_reference")) begin
+      if (!$value$plusargs("threshold_a=%d", stored_a)) $fatal(1, "vieko_cosim: +skip_reference needs +threshold_a=");
+      @(posedge ctrl.rst_n);
+      @(negedge inputs[0]);
+      force ctrl.threshold_a = 10'(stored_a);
+      force ctrl.state = 2'b11;
+      force ctrl.timer = '0;
+      #1;
+      release ctrl.threshold_a;
+      release ctrl.state;
+      release ctrl.timer;
+    end
+  end
+
   // ACTIVITY
   initial begin
     $dumpfile("logic.vcd");

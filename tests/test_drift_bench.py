@@ -13,7 +13,7 @@ HANDOVER = 2.81e-6
 
 
 # Rails of the logic as steep ramps, VOUT held high before the handover and low after it
-def synthetic_wave(before=0.96, after=0.80, stop=4.9e-6, handover=HANDOVER, step=1e-9):
+def synthetic_wave(before=0.96, after=0.80, stop=5.2e-6, handover=HANDOVER, step=1e-9):
     t = np.arange(0.0, stop + 0.5 * step, step)
     pwr_en = VDD * np.clip((t - ENABLE) / 0.1e-9, 0, 1)
     ring_en = VDD * np.clip((t - 0.15e-6) / 0.1e-9, 0, 1) * np.clip((handover - t) / 0.1e-9, 0, 1)
@@ -134,7 +134,7 @@ def test_analysis_temperature_is_checked():
 def test_converter_deck_carries_code_temperature_and_precharge():
     text = drift_bench.converter_deck("header.spice", "cells.spice", 320, 0.9612)
     assert text.count("vieko_logic d_cosim") == 1
-    assert '"+threshold_a=320" "+slot_in=0"' in text
+    assert '"+threshold_a=320" "+skip_reference" "+slot_in=0"' in text
     control = text.index("\n.control\n")
     assert text.rindex(".temp 125") < control
     assert text.rindex(".ic v(vout)=0.961200") < control

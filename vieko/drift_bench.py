@@ -18,7 +18,7 @@ HOT_C = 125.0
 WINDOW_SUM = 4                  # windows summed into a stored threshold
 SANE_Q = (120, 400)             # quarter counts the logic accepts as a threshold
 BEFORE_DELAY = 0.3e-6           # s after PWR_EN, start of the mean before the handover
-AFTER_DELAY = 0.5e-6            # s after the handover, earliest start of the mean after it
+AFTER_DELAY = 0.8e-6            # s after the handover, earliest start of the mean after it
 
 NUMBER = r"[-+0-9.eE]+"
 CORE_POINT = re.compile(rf"^core_point (vref|\d+) ({NUMBER})\s*$", re.MULTILINE)
@@ -49,7 +49,7 @@ def core_deck(header, netlist, temp, sweep):
 def logic_model(code_q):
     vvp = COSIM.as_posix()
     return (f'.model vieko_logic d_cosim simulation="ivlng" '
-            f'sim_args=["{vvp}" "+threshold_a={code_q}" "+slot_in=0"]')
+            f'sim_args=["{vvp}" "+threshold_a={code_q}" "+skip_reference" "+slot_in=0"]')
 
 
 # The fixture's own logic model is replaced, so the plusargs reach the co-simulation top
