@@ -64,6 +64,40 @@ foreach mv 550 650 720 780 800 820 840 1200 1500
   echo "ring_point $mv $&freq $&ivring $&ivdd"
   let span = 1.25*tper/periods
 end
+
+* OTHER TEMPERATURES
+* The start-up's and the band's points again at -40 C and 125 C, at the corner's process and
+* VDD, from the same slow first point.
+foreach celsius -40 125
+  option temp=$celsius
+  alter vvring dc = 0.45
+  tran 100p 1.2u
+  meas tran tper trig v(ring) val=$&half td=200n rise=1 targ v(ring) val=$&half td=200n rise=5
+  meas tran tend when v(ring)=$&half td=200n rise=5
+  meas tran iring avg vvring#branch from=200n to=$&tend
+  meas tran isupply avg vvdd#branch from=200n to=$&tend
+  let freq = 4/tper
+  let ivring = -iring
+  let ivdd = -isupply
+  echo "ring_temp_point $celsius 450 $&freq $&ivring $&ivdd"
+  let span = 1.25*tper/4
+  foreach mv 550 650 720 780 800 820 840
+    let run = settle + (periods + 1)*span
+    let volts = $mv*1e-3
+    alter vvring dc = $&volts
+    let tstep = span/100
+    tran $&tstep $&run
+    meas tran tper trig v(ring) val=$&half td=$&settle rise=1 targ v(ring) val=$&half td=$&settle rise=5
+    meas tran tend when v(ring)=$&half td=$&settle rise=5
+    meas tran iring avg vvring#branch from=$&settle to=$&tend
+    meas tran isupply avg vvdd#branch from=$&settle to=$&tend
+    let freq = periods/tper
+    let ivring = -iring
+    let ivdd = -isupply
+    echo "ring_temp_point $celsius $mv $&freq $&ivring $&ivdd"
+    let span = 1.25*tper/periods
+  end
+end
 rusage time
 .endc
 

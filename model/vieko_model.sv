@@ -25,11 +25,22 @@ module vieko_model #(
   real ring_vring_ua [MAX_POINTS], ring_vdd_ua [MAX_POINTS];
   real quiescent_vin [MAX_POINTS], quiescent_uw [MAX_POINTS], quiescent_vout_ua [MAX_POINTS];
 
+  // RING AT OTHER TEMPERATURES
+  // Curves fitted at -40 C (COLD) and 125 C (HOT) at the corner's process and VDD, read
+  // when the fit wrote them
+  localparam int COLD = 0, HOT = 1;
+  bit  has_temperatures = 1'b0;
+  real temp_c;  // the corner's own curve
+  real curve_c [2];
+  int  curve_points [2];
+  real curve_volts [2][MAX_POINTS], curve_mhz [2][MAX_POINTS];
+
   // OPERATING POINT
   real vin = 2.4;
   real iload = 0.0;
   real vout = 0.0;
   real ring_forced_hz = 0.0;  // overrides f(VRING) when above zero
+  real temperature;           // C, the corner's own until a bench sets it
 
   // STATE
   real pending = 0.0;  // packet charge still to settle into VOUT
@@ -75,6 +86,23 @@ module vieko_model #(
     return lookup($sformatf("%s_%0d", key, index), path);
   endfunction
 
+  function automatic bit present(input string key, input string path);
+    int  fd;
+    string text, found_name;
+    bit  found;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "vieko_model: cannot open %s", path);
+    found = 1'b0;
+    while (!$feof(fd) && !found) begin
+      text = "";
+      void'($fgets(text, fd));
+      if (text.len() > 0 && text[0] != "#" && $sscanf(text, "%s", found_name) == 1 && found_name == key)
+        found = 1'b1;
+    end
+    $fclose(fd);
+    return found;
+  endfunction
+
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "vieko_model: no +params=PATH");
     c_eff_nf  = lookup("c_eff_nf", params_path);
@@ -105,6 +133,31 @@ module vieko_model #(
     end
     if (c_eff_nf <= 0.0 || tau_ns <= 0.0 || delay_ns < 0.0 || c_out_nf <= 0.0)
       $fatal(1, "vieko_model: C_eff, tau, delay or C_out out of range in %s", params_path);
+
+    // other temperatures
+    has_temperatures = present("temp_c", params_path);
+    if (has_temperatures) begin
+      temp_c = lookup("temp_c", params_path);
+      foreach (curve_c[c]) begin
+        string prefix;
+        prefix = c == COLD ? "ring_cold" : "ring_hot";
+        curve_c[c] = lookup({prefix, "_c"}, params_path);
+        curve_points[c] = $rtoi(lookup({prefix, "_points"}, params_path));
+        if (curve_points[c] < 2 || curve_points[c] > MAX_POINTS)
+          $fatal(1, "vieko_model: %0d %s points out of range", curve_points[c], prefix);
+        for (int k = 0; k < curve_points[c]; k++) begin
+          curve_volts[c][k] = indexed({prefix, "_volts"}, k, params_path);
+          curve_mhz[c][k]   = indexed({prefix, "_mhz"}, k, params_path);
+          if (k > 0 && (curve_volts[c][k] <= curve_volts[c][k - 1] || curve_mhz[c][k] <= curve_mhz[c][k - 1]))
+            $fatal(1, "vieko_model: %s point %0d does not rise", prefix, k);
+        end
+      end
+      if (!(curve_c[COLD] <= temp_c && temp_c <= curve_c[HOT] && curve_c[COLD] < curve_c[HOT]))
+        $fatal(1, "vieko_model: corner at %.1f C outside its curves at %.1f and %.1f C", temp_c,
+               curve_c[COLD], curve_c[HOT]);
+    end else
+      temp_c = 0.0;
+    temperature = temp_c;
   end
 
   // PIECEWISE-LINEAR TABLES
@@ -143,9 +196,32 @@ module vieko_model #(
     return 0.0;
   endfunction
 
+  function automatic real curve_table(input real v, input int c);
+    int k;
+    if (v < curve_volts[c][0]) return 0.0;
+    for (k = 1; k < curve_points[c] - 1 && v > curve_volts[c][k]; k++);
+    if (v > curve_volts[c][k]) return curve_mhz[c][k];
+    return curve_mhz[c][k - 1] + (curve_mhz[c][k] - curve_mhz[c][k - 1]) * (v - curve_volts[c][k - 1])
+           / (curve_volts[c][k] - curve_volts[c][k - 1]);
+  endfunction
+
   // count per window = 2 * WINDOW_NS * f(VRING)
+  // Away from the corner's own temperature f is linear in temperature between the own curve
+  // and the cold or the hot one, and held at the end curves outside -40 to 125 C. The ring's
+  // supply currents stay the corner's own.
   function automatic real ring_frequency(input real v);
-    return 1e6 * ring_table(v, RING_MHZ);
+    real own, other, weight;
+    own = ring_table(v, RING_MHZ);
+    if (temperature == temp_c) return 1e6 * own;
+    if (!has_temperatures) $fatal(1, "vieko_model: temperature %.1f C asked of a fit with one curve", temperature);
+    if (temperature < temp_c) begin
+      other  = curve_table(v, COLD);
+      weight = temperature <= curve_c[COLD] ? 1.0 : (temp_c - temperature) / (temp_c - curve_c[COLD]);
+    end else begin
+      other  = curve_table(v, HOT);
+      weight = temperature >= curve_c[HOT] ? 1.0 : (temperature - temp_c) / (curve_c[HOT] - temp_c);
+    end
+    return 1e6 * (own + weight * (other - own));
   endfunction
 
   task automatic restart(input real v0);

@@ -14,6 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = {name: ROOT / "model" / f"fit_{name}.sp" for name in ("ring", "packet", "cout", "quiescent")}
 
 RING_VOLTS = (0.45, 0.55, 0.65, 0.72, 0.78, 0.80, 0.82, 0.84, 1.2, 1.5)
+RING_TEMPERATURES = {"cold": -40.0, "hot": 125.0}    # C, the start-up's and the band's points again
+RING_TEMP_VOLTS = RING_VOLTS[:8]
+RING_TEMP_SPREAD = 1.05         # least cold over hot f(VREF); the device temperature must have moved
+WINDOW_S = 160e-9               # eight clock cycles; count per window = 2 f WINDOW_S
 BAND = (0.76, 0.84)             # V, inner points of the band for its own residual
 PACKET_VIN = (2.0, 2.4, 3.0)
 PACKET_VOUT = (0.70, 0.80, 0.90)
@@ -56,6 +60,18 @@ def inline_includes(text):
         found = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
         lines.append(inline_includes((ROOT / found.group(1)).read_text()) if found else line)
     return "\n".join(lines).replace("$ROOT", str(ROOT))
+
+
+# The corner's own temperature, as the decks see it
+def header_temperature(header):
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise FitError(f"{header}: cannot read ({error.strerror or error})") from None
+    found = re.findall(rf"^\.temp\s+({NUMBER})\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise FitError(f"{header} sets no .temp")
+    return float(found[-1])
 
 
 def complete_deck(deck, header, netlist):
@@ -118,6 +134,36 @@ def ring_residual(volts, hertz, low=-np.inf, high=np.inf):
     if not misses:
         raise FitError(f"ring fit: no inner point between {low} and {high} V")
     return max(misses)
+
+
+# Curves at the two other temperatures, each checked as the corner's own
+def parse_ring_temperatures(text):
+    rows = [tuple(float(field) for field in match.groups())
+            for match in re.finditer(rf"^ring_temp_point ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$",
+                                     text, re.MULTILINE)]
+    curves = {}
+    for name, celsius in RING_TEMPERATURES.items():
+        found = [row[1:] for row in rows if row[0] == celsius]
+        if len(found) != len(RING_TEMP_VOLTS):
+            raise FitError(f"ring fit at {celsius:g} C: {len(found)} points read, {len(RING_TEMP_VOLTS)} expected")
+        volts = np.array([row[0] for row in found]) * 1e-3
+        if not np.allclose(volts, RING_TEMP_VOLTS, atol=1e-6):
+            raise FitError(f"ring fit at {celsius:g} C: points at {volts} V, expected {RING_TEMP_VOLTS}")
+        hertz = np.array([row[1] for row in found])
+        try:
+            check_ring(volts, hertz)
+        except FitError as error:
+            raise FitError(f"{error} at {celsius:g} C") from None
+        curves[name] = (volts, hertz, np.array([row[2] for row in found]), np.array([row[3] for row in found]))
+    if len(rows) != len(RING_TEMPERATURES) * len(RING_TEMP_VOLTS):
+        raise FitError(f"ring fit: {len(rows)} points at other temperatures, "
+                       f"{len(RING_TEMPERATURES) * len(RING_TEMP_VOLTS)} expected")
+    cold, hot = (float(np.interp(0.8, *curves[name][:2])) for name in ("cold", "hot"))
+    if not cold > RING_TEMP_SPREAD * hot:
+        raise FitError(f"ring fit: f(0.8 V) {1e-6 * cold:.1f} MHz at {RING_TEMPERATURES['cold']:g} C against "
+                       f"{1e-6 * hot:.1f} MHz at {RING_TEMPERATURES['hot']:g} C, so the device temperature "
+                       "did not move")
+    return curves
 
 
 # PACKETS
@@ -275,6 +321,16 @@ def fit(directory, header, netlist, vdd, vref, corner, parts=("ring", "packet", 
             values[f"ring_mhz_{k}"] = 1e-6 * hertz[k]
             values[f"ring_vring_ua_{k}"] = 1e6 * ivring[k]
             values[f"ring_vdd_ua_{k}"] = 1e6 * ivdd[k]
+        values["temp_c"] = header_temperature(header)
+        for name, (volts, hertz, ivring, ivdd) in parse_ring_temperatures(logs["ring"]).items():
+            mhz = 1e-6 * float(np.interp(0.8, volts, hertz))
+            figures[f"ring_{name}_mhz_0v80"] = mhz
+            figures[f"ring_{name}_count_0v80"] = 2e6 * WINDOW_S * mhz
+            values[f"ring_{name}_c"] = RING_TEMPERATURES[name]
+            values[f"ring_{name}_points"] = len(volts)
+            for k in range(len(volts)):
+                values[f"ring_{name}_volts_{k}"] = volts[k]
+                values[f"ring_{name}_mhz_{k}"] = 1e-6 * hertz[k]
     if "quiescent" in parts:
         table = parse_quiescent(logs["quiescent"])
         values["quiescent_points"] = len(table)

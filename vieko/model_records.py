@@ -14,7 +14,7 @@ from vieko.fit import ROOT, FitError
 
 SOURCES = ("rtl/vieko_ctrl.sv", "model/vieko_model.sv", "model/tb_scenario.sv")
 COLUMNS = ("time", "vout", "phase", "pwr_en", "ready", "vin", "iload", "energy_vin", "energy_vdd",
-           "energy_quiescent", "energy_out")
+           "energy_quiescent", "energy_out", "slot", "active_b", "temperature")
 CORNERS = ("tt", "slow", "slow_cold", "fast", "fast_hot")
 LEAKAGE_CORNER = "fast_hot"
 RECORD_FILE = "records.json"
@@ -55,6 +55,46 @@ SWEEP_LOAD = (0.1e-3, 0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3)
 REGULATION_PERIODS = 2
 LOGIC_MW = 0.5                  # estimate at tt from the synthesised netlist, not simulated here
 
+# SLOTS
+# The testbench's clock rises at 10 ns and every 20 ns after. A slot starts at a rising edge,
+# and its handover comes 66 cycles later (18 on VREF, four windows summed, 16 on VOUT).
+FIRST_EDGE_NS = 10.0
+SLOT_CYCLES = 66
+SLOT_CODES = {"ref": 1, "sum": 3, "out": 2}
+
+# SECOND HANDOVER
+# The first slot starts when READY rises, and the next one comes SECOND_SLOT_CYCLES later by
+# deposit in place of 2^RECAL_LOG2.
+HANDOVER_VIN = 2.4
+HANDOVER_LOAD = 3e-3
+SECOND_SLOT_CYCLES = 256
+HANDOVER_STOP_NS = 14000.0
+
+# LOAD STEP IN A SLOT
+# The first slot starts at the first edge after SLOT_AT_NS from EN, with no slot before it. The
+# 0.5 to 4 mA step lands at an offset in cycles from that edge: 10 cycles before the slot, in
+# the middle of each of its three phases, and at the handover edge.
+SLOT_AT_NS = 6000.0
+SLOT_STEPS = {"before": -10, "ref": 9, "sum": 34, "out": 58, "handover": SLOT_CYCLES}
+
+# TEMPERATURE RAMP
+# Start-up and the first slot at -40 C, then a ramp to 125 C. A slot comes every RAMP_SLOT_CYCLES
+# by deposit, so many slot intervals fit in the run; the fixed run holds every slot off.
+RAMP_VIN = 2.4
+RAMP_LOAD = 4e-3
+RAMP_TEMPERATURES = (-40.0, 125.0)
+RAMP_FROM_NS = 10000.0
+RAMP_TO_NS = 260000.0
+RAMP_STOP_NS = 300000.0
+RAMP_SLOT_AT_NS = 5000.0
+RAMP_SLOT_CYCLES = 1024
+RAMP_RECORD_NS = 5.0
+RAMP_KINDS = ("recal", "fixed")
+
+SLOT_NAMES = {"before": "before the slot", "ref": "in SLOT_REF", "sum": "in SLOT_SUM", "out": "in SLOT_OUT",
+              "handover": "at the handover"}
+RAMP_LABELS = {"recal": "with recalibration", "fixed": "without recalibration"}
+
 # MODEL BENCH FIGURES
 AGREEMENT = ("vout_model_v", "vout_transistor_v", "vout_error_mv", "ripple_model_mv", "ripple_transistor_mv",
              "packet_fit_residual_pct", "ring_fit_residual_mhz", "ring_band_residual_mhz", "cpu_s")
@@ -62,8 +102,9 @@ STARTUP_FIGURES = ("t_inband_us", "ready_us", "vout_peak_v")
 
 
 class Scenario:
-    def __init__(self, name, rows, stop_ns, vout0):
+    def __init__(self, name, rows, stop_ns, vout0, plusargs=()):
         self.name, self.rows, self.stop_ns, self.vout0 = name, rows, stop_ns, vout0
+        self.plusargs = tuple(plusargs)
 
 
 def compile_bench(directory):
@@ -82,7 +123,8 @@ def run(binary, params, directory, scenario):
     record = directory / f"{scenario.name}.txt"
     stimulus.write_text("".join(f"{t:.3f} {vin:.4f} {load:.6e}\n" for t, vin, load in scenario.rows))
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={Path(params).resolve()}", f"+stimulus={stimulus}",
-                             f"+record={record}", f"+vout0={scenario.vout0}", f"+stop={scenario.stop_ns}"],
+                             f"+record={record}", f"+vout0={scenario.vout0}", f"+stop={scenario.stop_ns}",
+                             *scenario.plusargs],
                             cwd=directory, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise FitError(f"{scenario.name}: model run failed: {(result.stdout + result.stderr).strip()}")
@@ -116,8 +158,49 @@ def sweep(vin, load):
     return Scenario(f"sweep_{vin:.1f}_{1e3 * load:g}", [(0.0, vin, load)], stop, 0.8)
 
 
+def handover():
+    return Scenario(f"handover_{HANDOVER_VIN:.1f}_{1e3 * HANDOVER_LOAD:g}", [(0.0, HANDOVER_VIN, HANDOVER_LOAD)],
+                    HANDOVER_STOP_NS, 0.8, [f"+slot_period={SECOND_SLOT_CYCLES}"])
+
+
+# Times in ns after EN
+def first_edge_after(ns):
+    absolute = measure.EN_TIME * 1e9 + ns
+    return math.floor((absolute - FIRST_EDGE_NS) / CYCLE_NS + 1) * CYCLE_NS + FIRST_EDGE_NS - measure.EN_TIME * 1e9
+
+
+def slot_step_at(where):
+    return first_edge_after(SLOT_AT_NS) + SLOT_STEPS[where] * CYCLE_NS
+
+
+def slotstep(where, vin):
+    start = slot_step_at(where)
+    back = start + STEP_HOLD_NS
+    rows = [(0.0, vin, 0.5e-3), (start, vin, 0.5e-3), (start + STEP_RAMP_NS, vin, 4e-3),
+            (back, vin, 4e-3), (back + STEP_RAMP_NS, vin, 0.5e-3)]
+    return Scenario(f"slotstep_{vin:.1f}_{where}", rows, back + STEP_HOLD_NS + 100.0, 0.8,
+                    [f"+slot_at={SLOT_AT_NS}"])
+
+
+def ramp(kind):
+    cold, hot = RAMP_TEMPERATURES
+    slots = [f"+slot_at={RAMP_SLOT_AT_NS}", f"+slot_period={RAMP_SLOT_CYCLES}"] if kind == "recal" else ["+no_slots"]
+    return Scenario(f"ramp_{kind}", [(0.0, RAMP_VIN, RAMP_LOAD)], RAMP_STOP_NS, 0.8,
+                    [f"+temp_from={cold}", f"+temp_to={hot}", f"+ramp_from={RAMP_FROM_NS}", f"+ramp_to={RAMP_TO_NS}",
+                     f"+record_ns={RAMP_RECORD_NS}", *slots])
+
+
+# Handovers of the ramp's recalibrated run, in s; the fixed run is cut at the same times
+def ramp_handovers():
+    first = first_edge_after(RAMP_SLOT_AT_NS) + SLOT_CYCLES * CYCLE_NS
+    times = np.arange(first, RAMP_STOP_NS, RAMP_SLOT_CYCLES * CYCLE_NS)
+    return 1e-9 * times + measure.EN_TIME
+
+
 def scenarios():
     cases = [loadstep(phase, vin) for vin in STEP_VIN for phase in range(PHASES)]
+    cases += [handover()] + [slotstep(where, vin) for vin in STEP_VIN for where in SLOT_STEPS]
+    cases += [ramp(kind) for kind in RAMP_KINDS]
     cases += [startup(vin, LIGHT_LOAD) for vin in LIGHT_VIN] + [startup(COMPARE_VIN, COMPARE_LOAD)]
     cases += [linestep(rising, load) for load in LINE_LOADS for rising in (True, False)]
     cases += [sweep(vin, load) for vin in SWEEP_VIN for load in SWEEP_LOAD]
@@ -174,10 +257,86 @@ def measure_regulation(wave):
             "efficiency_pct": 100 * delivered / supplied}
 
 
+# Times at which the loop's core changes, in s
+def handover_times(wave):
+    times, direction = measure.crossings(wave["time"], wave["active_b"], 0.5)
+    return times
+
+
+def measure_handovers(wave, count=2):
+    t, vout = wave["time"], wave["vout"]
+    times = handover_times(wave)
+    if times.size < count:
+        raise measure.MeasureError(f"{times.size} handovers in the run, {count} expected")
+    found = {}
+    for k, at in enumerate(times[:count]):
+        before = measure.mean(t, vout, at - measure.MEAN_SPAN, at)
+        after = measure.mean(t, vout, at, at + measure.MEAN_SPAN)
+        found.update({f"before_{k}_v": before, f"after_{k}_v": after, f"step_{k}_mv": 1e3 * (after - before),
+                      f"at_{k}_us": 1e6 * (at - measure.EN_TIME)})
+    return found
+
+
+# The step must land where it was aimed: in the slot's phase, before the slot, or within a
+# cycle of the handover
+def measure_slotstep(wave, where):
+    t, vout = wave["time"], wave["vout"]
+    start = measure.EN_TIME + 1e-9 * slot_step_at(where)
+    back = start + 1e-9 * STEP_HOLD_NS
+    slot = int(round(float(measure.value_at(t, wave["slot"], [start + 2e-9])[0])))
+    handovers = handover_times(wave)
+    if where == "before":
+        if slot != 0 or not np.any((handovers > start) & (handovers < back)):
+            raise measure.MeasureError(f"the step before the slot found slot {slot} and no handover after it")
+    elif where == "handover":
+        if not np.any(np.abs(handovers - start) <= 1e-9 * CYCLE_NS):
+            raise measure.MeasureError("no handover within a cycle of the step")
+    elif slot != SLOT_CODES[where]:
+        raise measure.MeasureError(f"the step aimed at {where} found slot code {slot}")
+    times, means = measure.moving_mean(t, vout)
+    inside = (times >= start) & (times <= back)
+    if not inside.any():
+        raise measure.MeasureError("no 1.5 us mean after the step")
+    return {"droop_mv": 1e3 * measure.droop(t, vout, start, measure.MEAN_SPAN, back),
+            "mean_min_v": float(means[inside].min())}
+
+
+# Means between the recalibrated run's handovers, whole intervals only
+def measure_ramp(wave, kind):
+    t, vout = wave["time"], wave["vout"]
+    edges = ramp_handovers()
+    edges = edges[edges <= t[-1]]
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} slot edges within the run, at least 2 needed")
+    seen = handover_times(wave)
+    if kind == "recal" and (seen.size != edges.size or np.max(np.abs(seen - edges)) > 1e-9 * CYCLE_NS):
+        raise measure.MeasureError(f"{seen.size} handovers where {edges.size} were due")
+    if kind == "fixed" and seen.size:
+        raise measure.MeasureError(f"{seen.size} handovers with every slot held off")
+    means = [measure.mean(t, vout, a, b) for a, b in zip(edges[:-1], edges[1:])]
+    temperatures = [measure.mean(t, wave["temperature"], a, b) for a, b in zip(edges[:-1], edges[1:])]
+    times, moving = measure.moving_mean(t, vout)
+    after = times >= edges[0]
+    deviation = np.array(means) - measure.VOUT_TARGET
+    worst = int(np.argmax(np.abs(deviation)))
+    found = {"deviation_mv": 1e3 * float(deviation[worst]), "mean_min_v": float(moving[after].min()),
+             "mean_max_v": float(moving[after].max()), "intervals": float(len(means))}
+    for k, (mean, temperature) in enumerate(zip(means, temperatures)):
+        found[f"mean_{k}_v"] = mean
+        found[f"temperature_{k}_c"] = temperature
+    return found
+
+
 def measure_case(name, wave):
     kind, *rest = name.split("_")
     if kind == "loadstep":
         return measure_loadstep(wave, int(rest[-1]))
+    if kind == "handover":
+        return measure_handovers(wave)
+    if kind == "slotstep":
+        return measure_slotstep(wave, rest[-1])
+    if kind == "ramp":
+        return measure_ramp(wave, rest[-1])
     if kind == "startup":
         return measure_startup(wave)
     if kind == "linestep":
@@ -387,6 +546,141 @@ class Page:
             verdict += ", missed"
         return [corner, f"{vin:.1f}", *cells, verdict, f"{limit:g} {unit}"]
 
+    # Load step in a slot
+    def slotstep(self):
+        droop_rows, mean_rows = [], []
+        for corner in self.corners:
+            for vin in STEP_VIN:
+                droops, lows = [], []
+                for where in SLOT_STEPS:
+                    found, reason = self.case(corner, f"slotstep_{vin:.1f}_{where}")
+                    if found is None:
+                        self.failed(f"load step in a slot at {corner}, VIN {vin:.1f} V, {SLOT_NAMES[where]}", reason)
+                        droops.append(None)
+                        lows.append(None)
+                        continue
+                    droops.append(found["droop_mv"])
+                    lows.append(found["mean_min_v"])
+                droop_rows.append(self.slot_row(corner, vin, droops, 0, DROOP_LIMIT_MV, "droop", "mV"))
+                mean_rows.append(self.slot_row(corner, vin, lows, 3, measure.BAND_LO, "lowest 1.5 us mean", "V"))
+        head = ["corner", "VIN (V)", *SLOT_NAMES.values(), "worst", "limit"]
+        return ("## Load step in a slot\n\n"
+                "The load steps from 0.5 to 4 mA in 10 ns and back 3 us later, from VOUT 0.8 V at PWR_EN, as in "
+                "the load step above. No slot comes before the first clock edge 6 us after EN, where core B's "
+                "first slot starts. The step lands 10 cycles before that edge, in the middle of each of the "
+                f"slot's three phases ({SLOT_STEPS['ref']}, {SLOT_STEPS['sum']} and {SLOT_STEPS['out']} cycles "
+                f"after it) and at the handover edge, {SLOT_CYCLES} cycles after it. A run whose step does not "
+                "find the slot where it was aimed fails. The droop is taken from the 1.5 us mean before the "
+                "step, and the lowest 1.5 us mean is taken over the 3 us at 4 mA. The worst phase of each row "
+                "is in bold.\n\n"
+                "Droop (mV):\n\n" + table(head, droop_rows) + "\n\n"
+                "Lowest 1.5 us mean (V):\n\n" + table(head, mean_rows))
+
+    # The droop's worst is its highest value, the mean's its lowest
+    def slot_row(self, corner, vin, values, digits, limit, what, unit):
+        cells = ["failed" if value is None else number(value, digits) for value in values]
+        if all(value is None for value in values):
+            return [corner, f"{vin:.1f}", *cells, "failed", f"{limit:g} {unit}"]
+        lowest = unit == "V"
+        index = worst([-value if lowest and value is not None else value for value in values])
+        cells[index] = f"**{cells[index]}**"
+        value = values[index]
+        where = list(SLOT_NAMES.values())[index]
+        verdict = f"{number(value, digits)} {where}"
+        if (not math.isfinite(value) or value < limit) if lowest else over(value, limit):
+            self.misses.append(f"load step in a slot at {corner}, VIN {vin:.1f} V: {what} {number(value, digits)} "
+                               f"{unit} {where}, limit {limit:g} {unit}")
+            verdict += ", missed"
+        return [corner, f"{vin:.1f}", *cells, verdict, f"{'at least' if lowest else 'at most'} {limit:g} {unit}"]
+
+    # Second handover
+    def handover(self):
+        rows = []
+        name = f"handover_{HANDOVER_VIN:.1f}_{1e3 * HANDOVER_LOAD:g}"
+        for corner in self.corners:
+            found, reason = self.case(corner, name)
+            if found is None:
+                rows.append([corner, self.failed(f"second handover at {corner}", reason)] + [""] * 7)
+                continue
+            row = [corner]
+            for k in range(2):
+                row += [number(found[f"at_{k}_us"], 2), number(found[f"before_{k}_v"], 4),
+                        number(found[f"after_{k}_v"], 4), number(found[f"step_{k}_mv"], 1)]
+            rows.append(row)
+        head = ["corner"] + [f"{which} {what}" for which in ("first", "second")
+                             for what in ("at (us)", "before (V)", "after (V)", "step (mV)")]
+        return ("## Second handover\n\n"
+                f"The converter runs at VIN {HANDOVER_VIN:.1f} V and {1e3 * HANDOVER_LOAD:g} mA from VOUT 0.8 V at "
+                "PWR_EN. Core B's first slot starts when READY rises and hands the loop to B. The slot timer is "
+                f"deposited at that slot's start, so core A's slot follows {SECOND_SLOT_CYCLES} cycles later in "
+                "place of 2^RECAL_LOG2 and hands the loop back to A. Times are from EN. The means are over the "
+                "1.5 us before and after each handover, and the step is the mean after less the mean before. "
+                "The step has no limit here.\n\n" + table(head, rows))
+
+    # Temperature ramp
+    def ramp(self):
+        summary, intervals = [], {}
+        for corner in self.corners:
+            found = {}
+            for kind in RAMP_KINDS:
+                found[kind], reason = self.case(corner, f"ramp_{kind}")
+                if found[kind] is None:
+                    self.failed(f"temperature ramp at {corner}, {RAMP_LABELS[kind]}", reason)
+            row = [corner]
+            for kind in RAMP_KINDS:
+                data = found[kind]
+                row += ["failed", "failed"] if data is None else \
+                    [number(data["deviation_mv"], 1),
+                     f"{number(data['mean_min_v'], 3)} to {number(data['mean_max_v'], 3)}"]
+            data = found["recal"]
+            if data is None:
+                row.append("failed")
+            elif band_miss(data["mean_min_v"], data["mean_max_v"]):
+                row.append("missed")
+                self.misses.append(f"temperature ramp at {corner} with recalibration: 1.5 us mean from "
+                                   f"{number(data['mean_min_v'], 3)} to {number(data['mean_max_v'], 3)} V, band "
+                                   f"{measure.BAND_LO} to {measure.BAND_HI} V")
+            else:
+                row.append("met")
+            summary.append(row)
+            for kind in RAMP_KINDS:
+                data = found[kind]
+                if data is None:
+                    continue
+                for k in range(int(data["intervals"])):
+                    intervals.setdefault(k, {"temperature": data[f"temperature_{k}_c"]})
+                    intervals[k][(corner, kind)] = data[f"mean_{k}_v"]
+        rows = []
+        for k, cells in sorted(intervals.items()):
+            row = [str(k), f"{cells['temperature']:.0f}"]
+            for corner in self.corners:
+                row.append(" / ".join(number(cells.get((corner, kind), math.nan), 3) for kind in RAMP_KINDS))
+            rows.append(row)
+        cold, hot = RAMP_TEMPERATURES
+        period_us = 1e-3 * RAMP_SLOT_CYCLES * CYCLE_NS
+        span_us = 1e-3 * (RAMP_TO_NS - RAMP_FROM_NS)
+        return ("## Temperature ramp\n\n"
+                f"The converter runs at VIN {RAMP_VIN:.1f} V and {1e3 * RAMP_LOAD:g} mA from VOUT 0.8 V at PWR_EN, "
+                f"calibrates at {cold:g} C and holds that temperature until {1e-3 * RAMP_FROM_NS:g} us after EN. "
+                f"The temperature then rises linearly to {hot:g} C in {span_us:g} us "
+                f"({(hot - cold) / span_us:.2f} C/us) and stays there to the end of the "
+                f"{1e-3 * RAMP_STOP_NS:g} us run. The ring's f(VRING) is interpolated linearly in temperature "
+                "between the corner's own fit and its fit at -40 C or at 125 C. With recalibration the first "
+                f"slot starts at the first clock edge {1e-3 * RAMP_SLOT_AT_NS:g} us after EN, and the slot timer "
+                f"is deposited so that a slot comes every {RAMP_SLOT_CYCLES} cycles ({period_us:g} us) in place "
+                f"of the product's 2^RECAL_LOG2, because the product's period (1311 us) would leave the ramp "
+                f"without a slot. Each interval between handovers then sees about "
+                f"{(hot - cold) * period_us / span_us:.0f} C. The fixed run holds every slot off, so the loop "
+                "keeps the threshold of the start-up. The deviation is that of the interval mean farthest from "
+                f"{measure.VOUT_TARGET:.2f} V, and the 1.5 us means are taken from the first handover on. The "
+                "1.5 us mean with recalibration must stay within "
+                f"{measure.BAND_LO} to {measure.BAND_HI} V; the fixed run is recorded, not judged.\n\n"
+                + table(["corner", "deviation with (mV)", "1.5 us mean with (V)", "deviation fixed (mV)",
+                         "1.5 us mean fixed (V)", "verdict"], summary)
+                + "\n\nMean VOUT in each interval between handovers (V), with recalibration / fixed. The "
+                "temperature is the interval's mean.\n\n"
+                + table(["interval", "temperature (C)", *self.corners], rows))
+
     # Light-load start-up
     def light_startup(self):
         rows = []
@@ -581,7 +875,7 @@ def page_text(bench_out, records_out, startup_out, command, made_at):
             corners[corner] = str(error)
     page = Page(corners)
     sections = [agreement_section(bench_runs, page), startup_section(startup_out, page), page.loadstep(),
-                page.light_startup(), page.linestep(), page.sweep()]
+                page.slotstep(), page.handover(), page.ramp(), page.light_startup(), page.linestep(), page.sweep()]
     commits = sorted({data["commit"] for data in corners.values() if isinstance(data, dict)})
     made = "no commit" if not commits else f"commit {commits[0]}" if len(commits) == 1 else \
         f"commits {', '.join(commits[:-1])} and {commits[-1]}"
