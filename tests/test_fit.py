@@ -116,6 +116,50 @@ def test_ring_missing_point_or_falling_curve_fails():
         fit.ring_residual(volts, hertz)
 
 
+def temperature_text(cold_scale=1.1, hot_scale=0.9, drop=None):
+    lines = [f"ring_temp_point {celsius:g} {1000 * v:g} {scale * (1e8 + 4e8 * (v - 0.45)):.6e} 1e-6 2e-6"
+             for celsius, scale in ((-40, cold_scale), (125, hot_scale)) for v in fit.RING_TEMP_VOLTS]
+    if drop is not None:
+        del lines[drop]
+    return "\n".join(lines)
+
+
+def test_ring_temperatures_parse():
+    curves = fit.parse_ring_temperatures(RING_TEXT + "\n" + temperature_text())
+    volts, hertz, _, _ = curves["cold"]
+    assert volts == pytest.approx(fit.RING_TEMP_VOLTS)
+    # 1.1 and 0.9 times 1e8 + 4e8 x 0.35 at 0.8 V
+    assert np.interp(0.8, volts, hertz) == pytest.approx(264e6)
+    assert np.interp(0.8, *curves["hot"][:2]) == pytest.approx(216e6)
+
+
+def test_ring_temperatures_missing_unmoved_or_falling_fail():
+    with pytest.raises(FitError, match="at 125 C: 7 points"):
+        fit.parse_ring_temperatures(temperature_text(drop=-1))
+    with pytest.raises(FitError, match="did not move"):
+        fit.parse_ring_temperatures(temperature_text(cold_scale=1.0, hot_scale=1.0))
+    with pytest.raises(FitError, match="did not move"):
+        fit.parse_ring_temperatures(temperature_text(cold_scale=0.9, hot_scale=1.1))
+    with pytest.raises(FitError, match="at -40 C: 0 points"):
+        fit.parse_ring_temperatures(RING_TEXT)
+    text = temperature_text().replace("ring_temp_point -40 800", "ring_temp_point -40 810")
+    with pytest.raises(FitError, match="points at"):
+        fit.parse_ring_temperatures(text)
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models mos_tt\n.temp 27\n.param vdd=1.2\n")
+    assert fit.header_temperature(header) == 27.0
+    header.write_text("* slow_cold\n.TEMP -40\n")
+    assert fit.header_temperature(header) == -40.0
+    header.write_text("* none\n.param temp=27\n")
+    with pytest.raises(FitError, match="no .temp"):
+        fit.header_temperature(header)
+    with pytest.raises(FitError, match="cannot read"):
+        fit.header_temperature(tmp_path / "absent.spice")
+
+
 # OUTPUT CAPACITANCE AND QUIESCENT POWER
 def test_cout_parse_and_missing_figure():
     text = "cout_decap = 1.0e-08\ncout_parallel = 4.1e-10\ncout_series = 4.2e-10\n"
@@ -204,6 +248,55 @@ def test_model_reads_its_parameters(reader, tmp_path):
     result = run_reader(reader, tmp_path / "params.txt")
     assert result.returncode == 0, result.stdout
     assert "tau 4.000 ring 215.000" in result.stdout
+
+
+# Own curve 30 to 400 MHz from 0.45 to 1.5 V at 27 C, cold 60 to 500 MHz and hot 20 to 300 MHz
+TEMPERATURE_PARAMS = {**PARAMS, "temp_c": 27, "ring_cold_c": -40, "ring_cold_points": 2, "ring_cold_volts_0": 0.45,
+                      "ring_cold_volts_1": 1.5, "ring_cold_mhz_0": 60, "ring_cold_mhz_1": 500, "ring_hot_c": 125,
+                      "ring_hot_points": 2, "ring_hot_volts_0": 0.45, "ring_hot_volts_1": 1.5, "ring_hot_mhz_0": 20,
+                      "ring_hot_mhz_1": 300}
+
+TEMPERATURE_READER = """`timescale 1ns/1ps
+module reader;
+  logic phase = 0, pwr_en = 0, sel = 1, ring_en = 0, ring;
+  vieko_model model (.phase, .pwr_en, .sel, .ring_en, .ring);
+  task automatic show(input real celsius);
+    model.temperature = celsius;
+    $display("at %.1f %.3f", celsius, model.ring_frequency(0.975) * 1e-6);
+  endtask
+  initial begin
+    #1;
+    $display("own %.3f", model.ring_frequency(0.975) * 1e-6);
+    show(-40.0);
+    show(-6.5);
+    show(27.0);
+    show(76.0);
+    show(150.0);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_model_interpolates_in_temperature(tmp_path):
+    (tmp_path / "reader.sv").write_text(TEMPERATURE_READER)
+    binary = tmp_path / "reader.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(fit.ROOT / "model" / "vieko_model.sv"),
+                    str(tmp_path / "reader.sv")], check=True)
+    fit.write_params(tmp_path / "params.txt", "tt", TEMPERATURE_PARAMS)
+    result = run_reader(binary, tmp_path / "params.txt")
+    assert result.returncode == 0, result.stdout
+    # at 0.975 V, half way: own 215, cold 280, hot 160 MHz; half way to cold 247.5, to hot 187.5
+    for line in ("own 215.000", "at -40.0 280.000", "at -6.5 247.500", "at 27.0 215.000", "at 76.0 187.500",
+                 "at 150.0 160.000"):
+        assert line in result.stdout
+    fit.write_params(tmp_path / "params.txt", "tt", PARAMS)
+    result = run_reader(binary, tmp_path / "params.txt")
+    assert result.returncode != 0 and "one curve" in result.stdout
+    fit.write_params(tmp_path / "params.txt", "tt", {k: v for k, v in TEMPERATURE_PARAMS.items()
+                                                     if k != "ring_hot_mhz_1"})
+    result = run_reader(binary, tmp_path / "params.txt")
+    assert result.returncode != 0 and "ring_hot_mhz_1" in result.stdout
 
 
 def test_model_stops_on_a_missing_name_or_file(reader, tmp_path):

@@ -235,3 +235,129 @@ def test_page_keeps_corners_without_records(tmp_path):
     assert "| tt | 2.0 | failed | failed |" in text
     assert any(miss.startswith("transistor start-up at tt") for miss in page.misses)
     assert text.count("| fast_hot |") >= 4
+
+
+# SLOTS
+def slot_wave(stop, handovers=(), slots=(), dips=(), record_s=1e-9):
+    t = np.arange(0, stop, record_s)
+    vout = np.full_like(t, 0.8)
+    for start, end, depth in dips:
+        vout[(t >= start) & (t < end)] -= depth
+    active = np.zeros_like(t)
+    for at in handovers:
+        active = np.where(t >= at, 1.0 - active, active)
+    slot = np.zeros_like(t)
+    for start, end, code in slots:
+        slot[(t >= start) & (t < end)] = code
+    return {"time": t, "vout": vout, "active_b": active, "slot": slot, "temperature": np.full_like(t, 27.0)}
+
+
+def test_handovers_known_answer():
+    wave = slot_wave(12e-6, handovers=(4e-6, 9e-6), dips=[(4e-6, 9e-6, -0.01), (9e-6, 12e-6, 0.02)])
+    found = model_records.measure_handovers(wave)
+    assert found["step_0_mv"] == pytest.approx(10.0, abs=0.1)
+    assert found["step_1_mv"] == pytest.approx(-30.0, abs=0.1)
+    assert found["before_1_v"] == pytest.approx(0.81, abs=1e-4)
+    assert found["at_0_us"] == pytest.approx(3.9, abs=0.002)
+
+
+def test_one_handover_fails():
+    with pytest.raises(measure.MeasureError, match="1 handovers"):
+        model_records.measure_handovers(slot_wave(12e-6, handovers=(4e-6,)))
+
+
+def slot_phases(edge):
+    cycle = 1e-9 * model_records.CYCLE_NS
+    return [(edge, edge + 18 * cycle, 1), (edge + 18 * cycle, edge + 50 * cycle, 3),
+            (edge + 50 * cycle, edge + 66 * cycle, 2)]
+
+
+def test_slotstep_known_answer():
+    edge = measure.EN_TIME + 1e-9 * model_records.first_edge_after(model_records.SLOT_AT_NS)
+    start = measure.EN_TIME + 1e-9 * model_records.slot_step_at("sum")
+    assert start == pytest.approx(edge + 34 * 20e-9)
+    # 50 mV for 0.3 us after the step: droop 50 mV, lowest centred mean 10 mV down
+    wave = slot_wave(12e-6, handovers=(edge + 66 * 20e-9,), slots=slot_phases(edge),
+                     dips=[(start + 0.1e-6, start + 0.4e-6, 0.05)])
+    found = model_records.measure_slotstep(wave, "sum")
+    assert found["droop_mv"] == pytest.approx(50.0, abs=0.1)
+    assert found["mean_min_v"] == pytest.approx(0.79, abs=0.2e-3)
+
+
+def test_slotstep_off_its_phase_fails():
+    edge = measure.EN_TIME + 1e-9 * model_records.first_edge_after(model_records.SLOT_AT_NS)
+    wave = slot_wave(12e-6, handovers=(edge + 66 * 20e-9,), slots=slot_phases(edge))
+    with pytest.raises(measure.MeasureError, match="aimed at ref found slot code 3"):
+        model_records.measure_slotstep(dict(wave, slot=np.where(wave["slot"] == 1, 3, wave["slot"])), "ref")
+    late = slot_wave(12e-6, handovers=(edge + 70 * 20e-9,), slots=slot_phases(edge))
+    with pytest.raises(measure.MeasureError, match="no handover within a cycle"):
+        model_records.measure_slotstep(late, "handover")
+    with pytest.raises(measure.MeasureError, match="before the slot"):
+        model_records.measure_slotstep(slot_wave(12e-6), "before")
+
+
+def ramp_wave(kind, drift=0.0):
+    edges = model_records.ramp_handovers()
+    stop = measure.EN_TIME + 1e-9 * model_records.RAMP_STOP_NS
+    wave = slot_wave(stop, handovers=edges if kind == "recal" else (), record_s=5e-9)
+    # VOUT rises by drift in each interval after the first
+    for k, at in enumerate(edges):
+        wave["vout"] = np.where(wave["time"] >= at, 0.8 + drift * k, wave["vout"])
+    return wave, edges
+
+
+def test_ramp_known_answer():
+    wave, edges = ramp_wave("fixed", drift=2e-3)
+    found = model_records.measure_ramp(wave, "fixed")
+    whole = int(np.sum(edges <= wave["time"][-1])) - 1
+    assert found["intervals"] == whole
+    assert found["mean_0_v"] == pytest.approx(0.8, abs=1e-5)
+    assert found["mean_3_v"] == pytest.approx(0.806, abs=1e-5)
+    assert found["deviation_mv"] == pytest.approx(2.0 * (whole - 1), abs=0.01)
+    assert found["mean_max_v"] == pytest.approx(0.8 + 2e-3 * (len(edges) - 1), abs=1e-5)
+    assert found["mean_min_v"] == pytest.approx(0.8, abs=1e-5)
+
+
+def test_ramp_with_wrong_handovers_fails():
+    wave, _ = ramp_wave("fixed")
+    with pytest.raises(measure.MeasureError, match="handovers where"):
+        model_records.measure_ramp(wave, "recal")
+    wave, _ = ramp_wave("recal")
+    with pytest.raises(measure.MeasureError, match="held off"):
+        model_records.measure_ramp(wave, "fixed")
+    assert model_records.measure_ramp(wave, "recal")["deviation_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_slotstep_rows_judged():
+    cases = {f"slotstep_2.0_{where}": {"droop_mv": 60.0, "mean_min_v": 0.78} for where in model_records.SLOT_STEPS}
+    cases["slotstep_2.0_out"] = {"droop_mv": 152.0, "mean_min_v": 0.755}
+    cases["slotstep_3.0_ref"] = {"error": "the step aimed at ref found slot code 3"}
+    page = page_for(cases)
+    text = page.slotstep()
+    assert "**152**" in text and "**0.755**" in text
+    assert any("droop 152 mV in SLOT_OUT, limit 150 mV" in miss for miss in page.misses)
+    assert any("lowest 1.5 us mean 0.755 V in SLOT_OUT, limit 0.76 V" in miss for miss in page.misses)
+    assert any("VIN 3.0 V, in SLOT_REF: the step aimed" in miss for miss in page.misses)
+
+
+def test_ramp_rows_judged():
+    recal = {"deviation_mv": 12.0, "mean_min_v": 0.79, "mean_max_v": 0.845, "intervals": 1.0, "mean_0_v": 0.81,
+             "temperature_0_c": 30.0}
+    fixed = {"deviation_mv": 90.0, "mean_min_v": 0.79, "mean_max_v": 0.9, "intervals": 1.0, "mean_0_v": 0.85,
+             "temperature_0_c": 30.0}
+    page = page_for({"ramp_recal": recal, "ramp_fixed": fixed})
+    text = page.ramp()
+    assert "| slow | 12.0 | 0.790 to 0.845 | 90.0 | 0.790 to 0.900 | missed |" in text
+    assert "| 0 | 30 | 0.810 / 0.850 |" in text
+    assert page.misses == ["temperature ramp at slow with recalibration: 1.5 us mean from 0.790 to 0.845 V, "
+                           "band 0.76 to 0.84 V"]
+
+
+def test_handover_rows():
+    found = {"at_0_us": 4.2, "before_0_v": 0.8, "after_0_v": 0.801, "step_0_mv": 1.0, "at_1_us": 9.3,
+             "before_1_v": 0.801, "after_1_v": 0.799, "step_1_mv": -2.0}
+    page = page_for({"handover_2.4_3": found})
+    assert "| slow | 4.20 | 0.8000 | 0.8010 | 1.0 | 9.30 | 0.8010 | 0.7990 | -2.0 |" in page.handover()
+    page = page_for({"handover_2.4_3": {"error": "1 handovers in the run, 2 expected"}})
+    page.handover()
+    assert page.misses == ["second handover at slow: 1 handovers in the run, 2 expected"]
