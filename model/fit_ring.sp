@@ -66,8 +66,9 @@ foreach mv 550 650 720 780 800 820 840 1200 1500
 end
 
 * OTHER TEMPERATURES
-* The start-up's and the band's points again at -40 C and 125 C, at the corner's process and
-* VDD, from the same slow first point.
+* Every point again at -40 C and 125 C, at the corner's process and VDD. The two highest stay,
+* because a curve held flat above the band would never give a hot ring the count of a cold
+* threshold.
 foreach celsius -40 125
   option temp=$celsius
   alter vvring dc = 0.45
@@ -81,7 +82,7 @@ foreach celsius -40 125
   let ivdd = -isupply
   echo "ring_temp_point $celsius 450 $&freq $&ivring $&ivdd"
   let span = 1.25*tper/4
-  foreach mv 550 650 720 780 800 820 840
+  foreach mv 550 650 720 780 800 820 840 1200 1500
     let run = settle + (periods + 1)*span
     let volts = $mv*1e-3
     alter vvring dc = $&volts

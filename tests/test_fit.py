@@ -134,7 +134,7 @@ def test_ring_temperatures_parse():
 
 
 def test_ring_temperatures_missing_unmoved_or_falling_fail():
-    with pytest.raises(FitError, match="at 125 C: 7 points"):
+    with pytest.raises(FitError, match="at 125 C: 9 points"):
         fit.parse_ring_temperatures(temperature_text(drop=-1))
     with pytest.raises(FitError, match="did not move"):
         fit.parse_ring_temperatures(temperature_text(cold_scale=1.0, hot_scale=1.0))

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = {name: ROOT / "model" / f"fit_{name}.sp" for name in ("ring", "packet", "cout", "quiescent")}
 
 RING_VOLTS = (0.45, 0.55, 0.65, 0.72, 0.78, 0.80, 0.82, 0.84, 1.2, 1.5)
-RING_TEMPERATURES = {"cold": -40.0, "hot": 125.0}    # C, the start-up's and the band's points again
-RING_TEMP_VOLTS = RING_VOLTS[:8]
+RING_TEMPERATURES = {"cold": -40.0, "hot": 125.0}    # C, every point again
+RING_TEMP_VOLTS = RING_VOLTS
 RING_TEMP_SPREAD = 1.05         # least cold over hot f(VREF); the device temperature must have moved
 WINDOW_S = 160e-9               # eight clock cycles; count per window = 2 f WINDOW_S
 BAND = (0.76, 0.84)             # V, inner points of the band for its own residual
