@@ -78,7 +78,7 @@ MODEL_RECORDS := $(MODEL_CORNERS:%=build/model_records/%/records.json)
 model: $(MODEL_RECORDS) venv
 	$(PYTHON) -m vieko.model_records page --bench build/model --startup build/model/startup \
 	  --records build/model_records --made-at "$$(cat $(MODEL_STAMP))" --command "make model" \
-	  --page doc/model.md --sweep-png doc/load_sweep.png --ring-png doc/ring_f.png
+	  --page doc/model.md --sweep-png doc/load_sweep.png --ring-png doc/ring_f.png --ramp-png doc/ramp.png
 
 # A corner whose fit failed writes no records, so the page lists it and the next make tries it again
 build/model_records/%/records.json: $(MODEL_STAMP) $(RTL) model/vieko_model.sv model/tb_scenario.sv \

@@ -115,7 +115,8 @@ module tb_scenario;
   end
 
   // RECORD AND DRIVE
-  // The load follows the table only once PWR_EN is up, as the transistor benches switch it on
+  // The load follows the table only once PWR_EN is up, as the transistor benches switch it on.
+  // VIN, the load and the temperature move at each record, every +record_ns=NS (1 ns unless given).
   real record_ns = 1.0;
 
   initial begin

@@ -579,9 +579,10 @@ class Page:
     # The droop's worst is its highest value, the mean's its lowest
     def slot_row(self, corner, vin, values, digits, limit, what, unit):
         cells = ["failed" if value is None else number(value, digits) for value in values]
-        if all(value is None for value in values):
-            return [corner, f"{vin:.1f}", *cells, "failed", f"{limit:g} {unit}"]
         lowest = unit == "V"
+        bound = f"at least {limit:g} {unit}" if lowest else f"{limit:g} {unit}"
+        if all(value is None for value in values):
+            return [corner, f"{vin:.1f}", *cells, "failed", bound]
         index = worst([-value if lowest and value is not None else value for value in values])
         cells[index] = f"**{cells[index]}**"
         value = values[index]
@@ -591,7 +592,7 @@ class Page:
             self.misses.append(f"load step in a slot at {corner}, VIN {vin:.1f} V: {what} {number(value, digits)} "
                                f"{unit} {where}, limit {limit:g} {unit}")
             verdict += ", missed"
-        return [corner, f"{vin:.1f}", *cells, verdict, f"{'at least' if lowest else 'at most'} {limit:g} {unit}"]
+        return [corner, f"{vin:.1f}", *cells, verdict, bound]
 
     # Second handover
     def handover(self):
@@ -679,7 +680,8 @@ class Page:
                          "1.5 us mean fixed (V)", "verdict"], summary)
                 + "\n\nMean VOUT in each interval between handovers (V), with recalibration / fixed. The "
                 "temperature is the interval's mean.\n\n"
-                + table(["interval", "temperature (C)", *self.corners], rows))
+                + table(["interval", "temperature (C)", *self.corners], rows)
+                + "\n\n![Interval means of VOUT against temperature, with and without recalibration](ramp.png)")
 
     # Light-load start-up
     def light_startup(self):
@@ -949,6 +951,38 @@ def sweep_curve(records_out, png, corner="tt"):
     plt.close(figure)
 
 
+def ramp_curve(records_out, png):
+    plt = curves.pyplot()
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    commits = set()
+    for index, corner in enumerate(CORNERS):
+        try:
+            data = read_records(Path(records_out) / corner / RECORD_FILE)
+        except records.RecordError:
+            continue
+        for kind, style in zip(RAMP_KINDS, ("-", "--")):
+            found = data["cases"].get(f"ramp_{kind}", {})
+            if not found or "error" in found:
+                continue
+            count = int(found["intervals"])
+            axis.plot([found[f"temperature_{k}_c"] for k in range(count)], [found[f"mean_{k}_v"] for k in range(count)],
+                      linestyle=style, marker="o", markersize=2.5, linewidth=0.8, color=f"C{index}",
+                      label=f"{corner}, {RAMP_LABELS[kind]}")
+            commits.add(data["commit"])
+    if not commits:
+        raise records.RecordError(f"{records_out}: no temperature ramp")
+    axis.axhspan(measure.BAND_LO, measure.BAND_HI, color="0.9", zorder=0)
+    axis.set_title(f"temperature ramp, make model at commit {', '.join(sorted(commits))}", fontsize=8)
+    axis.set_xlabel("interval mean temperature (C)", fontsize=8)
+    axis.set_ylabel("interval mean VOUT (V)", fontsize=8)
+    axis.tick_params(labelsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vieko.model_records")
@@ -966,6 +1000,7 @@ def main(argv=None):
     page.add_argument("--page", required=True)
     page.add_argument("--sweep-png", required=True)
     page.add_argument("--ring-png", required=True)
+    page.add_argument("--ramp-png", required=True)
     args = parser.parse_args(argv)
 
     if args.command == "run":
@@ -988,7 +1023,8 @@ def main(argv=None):
         return 1
     status = 0
     for draw, png in ((lambda png: ring_curve(args.bench, png, args.made_at), args.ring_png),
-                      (lambda png: sweep_curve(args.records, png), args.sweep_png)):
+                      (lambda png: sweep_curve(args.records, png), args.sweep_png),
+                      (lambda png: ramp_curve(args.records, png), args.ramp_png)):
         try:
             draw(png)
         except (records.RecordError, RuntimeError, OSError, KeyError) as error:
