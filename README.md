@@ -135,7 +135,7 @@ with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Py
 | `make mc` | the sensor core's fixed-seed mismatch, 30 samples at tt, slow and fast; writes its table into `doc/sensor.md` |
 | `make crossings` | passives of the other side at slow and fast, and slow at VIN 3.0 V; writes `doc/crossings.md` |
 | `make losses` | where the power goes, block by block, at tt and fast_hot |
-| `make model` | fits the real-number model from block simulations at the five corners, compares it with the transistors, and runs its long records (load steps at eight phases, light-load start-up, line steps, efficiency and VOUT against load); writes `doc/model.md` |
+| `make model` | fits the real-number model from block simulations at the five corners (the ring also at -40 and 125 C), compares it with the transistors, and runs its long records (load steps at eight phases and in each phase of a background slot, the second handover, a temperature ramp from -40 to 125 C with and without recalibration, light-load start-up, line steps, efficiency and VOUT against load); writes `doc/model.md` |
 | `make logic` | the cocotb bench and the Icarus reset test of the logic around the model fitted at tt, then the OpenROAD flow with that bench's activity (`make flow` alone for the flow) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off run and the records |
 | `make signoff` | `signoff run` on `signoff/vieko.toml` and `signoff/sensor_core.toml` |
