@@ -345,11 +345,15 @@ def test_ramp_rows_judged():
              "temperature_0_c": 30.0}
     fixed = {"deviation_mv": 90.0, "mean_min_v": 0.79, "mean_max_v": 0.9, "intervals": 1.0, "mean_0_v": 0.85,
              "temperature_0_c": 30.0}
-    page = page_for({"ramp_recal": recal, "ramp_fixed": fixed})
+    page = model_records.Page({"slow": corner_records(ramp_recal=recal, ramp_fixed=fixed),
+                               "fast": corner_records(ramp_recal=recal, ramp_fixed={"error": "vvp stopped"})})
     text = page.ramp()
     assert "| slow | 12.0 | 0.790 to 0.845 | 90.0 | 0.790 to 0.900 | missed |" in text
-    assert "| 0 | 30 | 0.810 / 0.850 |" in text
+    assert "| 0 | 30 | 0.810 / 0.850 | 0.810 / failed |" in text
     assert page.misses == ["temperature ramp at slow with recalibration: 1.5 us mean from 0.790 to 0.845 V, "
+                           "band 0.76 to 0.84 V",
+                           "temperature ramp at fast, without recalibration: vvp stopped",
+                           "temperature ramp at fast with recalibration: 1.5 us mean from 0.790 to 0.845 V, "
                            "band 0.76 to 0.84 V"]
 
 

@@ -620,13 +620,14 @@ class Page:
 
     # Temperature ramp
     def ramp(self):
-        summary, intervals = [], {}
+        summary, intervals, failed = [], {}, set()
         for corner in self.corners:
             found = {}
             for kind in RAMP_KINDS:
                 found[kind], reason = self.case(corner, f"ramp_{kind}")
                 if found[kind] is None:
                     self.failed(f"temperature ramp at {corner}, {RAMP_LABELS[kind]}", reason)
+                    failed.add((corner, kind))
             row = [corner]
             for kind in RAMP_KINDS:
                 data = found[kind]
@@ -655,7 +656,8 @@ class Page:
         for k, cells in sorted(intervals.items()):
             row = [str(k), f"{cells['temperature']:.0f}"]
             for corner in self.corners:
-                row.append(" / ".join(number(cells.get((corner, kind), math.nan), 3) for kind in RAMP_KINDS))
+                row.append(" / ".join("failed" if (corner, kind) in failed else
+                                      number(cells.get((corner, kind), math.nan), 3) for kind in RAMP_KINDS))
             rows.append(row)
         cold, hot = RAMP_TEMPERATURES
         period_us = 1e-3 * RAMP_SLOT_CYCLES * CYCLE_NS
