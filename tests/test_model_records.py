@@ -365,3 +365,11 @@ def test_handover_rows():
     page = page_for({"handover_2.4_3": {"error": "1 handovers in the run, 2 expected"}})
     page.handover()
     assert page.misses == ["second handover at slow: 1 handovers in the run, 2 expected"]
+
+
+def test_record_without_the_slot_columns_fails(tmp_path):
+    record = tmp_path / "record.txt"
+    names = [name for name in model_records.COLUMNS if name != "active_b"]
+    record.write_text(" ".join(names) + "\n" + "\n".join(" ".join(["1e-9"] * len(names)) for _ in range(3)) + "\n")
+    with pytest.raises(model_records.waveform.WaveformError, match="active_b"):
+        model_records.waveform.read(record, model_records.COLUMNS)
