@@ -30,7 +30,7 @@ module vieko_model #(
   // when the fit wrote them
   localparam int COLD = 0, HOT = 1;
   bit  has_temperatures = 1'b0;
-  real temp_c;  // the corner's own curve
+  real temp_c;  // C, of the corner's own curve
   real curve_c [2];
   int  curve_points [2];
   real curve_volts [2][MAX_POINTS], curve_mhz [2][MAX_POINTS];
