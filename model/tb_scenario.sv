@@ -82,6 +82,8 @@ module tb_scenario;
   bit  has_a, has_b, has_slot_at, has_period, no_slots;
   logic [1:0] slot_before = 2'b00;
 
+  logic [15:0] period_start;
+
   initial begin
     has_a = $value$plusargs("threshold_a=%d", stored_a);
     has_b = $value$plusargs("threshold_b=%d", stored_b);
@@ -90,7 +92,11 @@ module tb_scenario;
     no_slots = $test$plusargs("no_slots");
     if (has_period && slot_period < 2 * SLOT_CYCLES)
       $fatal(1, "tb_scenario: +slot_period=%0d is shorter than two slots", slot_period);
-    if (no_slots || has_slot_at) force ctrl.period_timer = 1;
+    // The period counter is two registers, its low four bits and the gated upper bits
+    if (no_slots || has_slot_at) begin
+      force ctrl.period_low = 1;
+      force ctrl.period_high = 0;
+    end
     fork
       if (has_a || has_b) begin
         @(posedge pwr_en);
@@ -100,15 +106,21 @@ module tb_scenario;
       end
       if (has_slot_at && !no_slots) begin
         #(EN_NS + slot_at_ns);
-        release ctrl.period_timer;
-        ctrl.period_timer = 0;
+        release ctrl.period_low;
+        release ctrl.period_high;
+        ctrl.period_low = 0;
+        ctrl.period_high = 0;
         ctrl.period_on = 1'b1;
       end
       if (has_period && !no_slots)
         forever begin
           @(posedge clk);
           #1;
-          if (slot_before == 2'b00 && ctrl.slot == 2'b01) ctrl.period_timer = 1 - slot_period;
+          if (slot_before == 2'b00 && ctrl.slot == 2'b01) begin
+            period_start = 16'(1 - slot_period);
+            ctrl.period_low = period_start[3:0];
+            ctrl.period_high = period_start[15:4];
+          end
           slot_before = ctrl.slot;
         end
     join
