@@ -308,3 +308,18 @@ def test_handover_step_needs_a_span_on_each_side():
     t = np.linspace(0.0, 2.0e-6, 11)
     with pytest.raises(MeasureError, match="outside the record"):
         measure.handover_step(t, np.full(11, 0.8), 1.0e-6)
+
+
+# STORED ENERGY
+@pytest.mark.parametrize("v0, v1", [(0.78, 0.81), (0.81, 0.78)])
+def test_stored_power_is_the_capacitor_energy_change(v0, v1):
+    t = np.array([0.0, 1.0e-6, 2.0e-6])
+    vout = np.array([v0, 0.9, v1])
+    expected = 0.5 * 10e-9 * (v1**2 - v0**2) / 2.0e-6
+    assert measure.stored_power(t, vout, 0.0, 2.0e-6, 10e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_stored_power_outside_the_record_fails():
+    t = np.linspace(0.0, 1.0e-6, 3)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.stored_power(t, np.full(3, 0.8), 0.0, 2.0e-6)

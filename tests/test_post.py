@@ -83,10 +83,20 @@ def test_regulation_end_to_end(with_logic):
     code, figures, stderr = run_post("regulation", with_logic("regulation"))
     assert code == 0, stderr
     check(figures, {"vout_mean_v": 0.8, "ripple_mv": 30.0, "drift_mv": 0.0, "pout_mw": 3.2,
-                    "pvin_mw": 4.0, "pvdd_mw": 0.4, **STRESS})
+                    "stored_mw": 0.0, "pvin_mw": 4.0, "pvdd_mw": 0.4, **STRESS})
     assert 0.01 < figures["logic_mw"] < 1.0
     assert figures["efficiency_pct"] == pytest.approx(320 / (4.4 + figures["logic_mw"]), rel=1e-5)
     assert "estimate" in stderr
+
+
+# 10.4 nF from 0.8158 to 0.8190 V over [7.9, 9.5] us takes 0.0170 mW, counted as output
+def test_regulation_counts_the_stored_energy(with_logic):
+    code, figures, stderr = run_post("regulation", with_logic("regulation_rising"))
+    assert code == 0, stderr
+    stored = 0.5 * 10.4e-9 * (0.8190**2 - 0.8158**2) / 1.6e-6
+    assert figures["stored_mw"] == pytest.approx(1e3 * stored, rel=1e-4)
+    total = figures["pvin_mw"] + figures["pvdd_mw"] + figures["logic_mw"]
+    assert figures["efficiency_pct"] == pytest.approx(100 * (figures["pout_mw"] + 1e3 * stored) / total, rel=1e-4)
 
 
 # One VIN pulse over two toggle periods and a VOUT rising 2.5 mV/us on 10.4 nF

@@ -207,12 +207,17 @@ def output_power(t, vout, iload, t0, t1):
     return mean(t, vout * iload, t0, t1)
 
 
+# Power that went into the output capacitance over [t0, t1], negative where VOUT fell
+def stored_power(t, vout, t0, t1, c_out=C_OUT):
+    _check_window(t, t0, t1)
+    v0, v1 = value_at(t, vout, [t0, t1])
+    return 0.5 * c_out * (v1**2 - v0**2) / (t1 - t0)
+
+
 def light_load_power(t, pvin, pvdd, vout, toggles, c_out=C_OUT, plogic=0.0):
     t0, t1, _ = even_toggle_window(toggles)
     supplied = mean(t, pvin + pvdd, t0, t1)
-    v0, v1 = value_at(t, vout, [t0, t1])
-    stored = 0.5 * c_out * (v1**2 - v0**2) / (t1 - t0)
-    return supplied + plogic - stored
+    return supplied + plogic - stored_power(t, vout, t0, t1, c_out)
 
 
 def efficiency_pct(pout, pvin, pvdd, plogic):

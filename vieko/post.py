@@ -128,15 +128,19 @@ def regulation(run, wave):
     if abs(drift) > measure.DRIFT_LIMIT:
         run.fail(f"window halves differ by {1e3 * drift:.2f} mV, limit {1e3 * measure.DRIFT_LIMIT:g} mV")
 
+    # The window holds whole toggle periods, but the packets' spacing varies, so VOUT can end
+    # it tens of millivolts from where it began; that energy went to the output too.
     pout = measure.output_power(t, vout, wave["iload"], t0, t1)
+    stored = measure.stored_power(t, vout, t0, t1)
     pvin = measure.mean(t, wave["pvin"], t0, t1)
     pvdd = measure.mean(t, wave["pvdd"], t0, t1)
     run.put("pout_mw", 1e3 * pout)
+    run.put("stored_mw", 1e3 * stored)
     run.put("pvin_mw", 1e3 * pvin)
     run.put("pvdd_mw", 1e3 * pvdd)
     logic = run.logic_mw(t0, t1)
     run.put("logic_mw", logic)
-    run.put("efficiency_pct", measure.efficiency_pct(pout, pvin, pvdd, 1e-3 * logic))
+    run.put("efficiency_pct", measure.efficiency_pct(pout + stored, pvin, pvdd, 1e-3 * logic))
 
 
 def startup(run, wave):

@@ -141,6 +141,9 @@ def regulation_cases():
     rising = sawtooth(toggles, lambda t: 0.8 + 1e4 * (t - 8.7 * US), 0.015, end)
     write_case("regulation_drift", common(end, vout=rising, **base))
 
+    # VOUT rises 2 mV/us with no ripple: 15.8 to 19.0 mV above 0.8 V over the window
+    write_case("regulation_rising", common(end, vout=[(0.0, 0.8), (end, 0.8 + 2e3 * end)], **base))
+
     write_case("regulation_garbled", common(end, vout=sawtooth(toggles, lambda t: 0.8, 0.015, end), **base),
                corrupt=(40, "e-01", "e-O1"))
 

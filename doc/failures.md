@@ -211,3 +211,8 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: with every switch open the flying capacitor's top plate CP has no DC path but the off switches' leakage. At tt and -40 C that leakage was too small for the solver, and gmin stepping, source stepping and the transient operating point all failed in the regulation run at VIN 2.4 V, 3 mA, while ss and ff at -40 C started. A deck with a 1 Gohm resistor from CP to ground started at the first gmin step, and one from CN did not (ngspice on the single-core converter at commit 449351e).
 - Fix: the converter's fixture sets `rshunt=1e12`, 1 Tohm from every node to ground. The silicon needs no path, because the first toggle after PWR_EN is parallel and takes CP to VOUT whatever it holds. `make starts` runs the operating point and the first 0.4 us at every process, both VDD ends and three temperatures, and `make crossings` has tt at -40 C and 125 C.
+
+## Efficiency below 55 % at fast_hot with the second core and the clock trees
+
+- Cause: with the clock trees counted and the second core's registers, the logic's estimate at fast_hot, VIN 2.0 V, 4 mA read 0.778 mW, and the efficiency 52.7 % (regulation, `signoff sim` at commit 1329230). Part of it was the measurement: VOUT ended the window of whole toggle periods 23 mV above where it began, and the 0.12 mW that went into the output capacitance counted as loss.
+- Fix: the start-up sequence, its rate and the READY sum are clocked only until READY, and the half packet only on its learning cycle; the clock-tree estimate switches the buffers behind a gate at that gate's enable duty. The logic then reads 0.605 mW there. The regulation measurement counts the energy stored in the 10.4 nF output over the window as output, as the light-load measurement already did. The same run reads 56.4 %.
