@@ -117,3 +117,26 @@ def test_missing_powerup_log_fails(tmp_path):
     (tmp_path / "spec" / "powerup" / "tt_vin_3.0").mkdir(parents=True)
     with pytest.raises(DatasheetError):
         datasheet.printed(tmp_path)
+
+
+# RECALIBRATION
+def test_drift_figures_come_from_the_command_log(tmp_path):
+    folder = tmp_path / "spec" / "drift" / "fast"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code_q = 320\ncount_cold = 79.9\ncount_hot = 63.5\nvout_held_v = 0.9637\n")
+    assert datasheet.printed(tmp_path) == ["vout_held_v,fast,0.9637,V,schematic",
+                                           "count_cold,fast,79.9,,schematic", "count_hot,fast,63.5,,schematic"]
+
+
+def test_recalibration_text_gives_the_drift_with_and_without(tmp_path):
+    values = write(tmp_path, "row,where,value,unit\nvout_held_v,fast,0.9637,V\nvout_held_v,slow,0.8448,V\n"
+                             "drift_after,fast,0.7992,V\nhandover_step,tt iload=0.003 vin=2.4,0.986,mV\n")
+    text = datasheet.recalibration_text([values])
+    assert "at 125 C at 0.9637 V (fast) and 0.8448 V (slow)" in text
+    assert "after the first handover is 0.7992 V (fast)" in text
+    assert "by 0.986 mV (tt iload=0.003 vin=2.4)" in text
+
+
+def test_recalibration_text_without_figures_says_so(tmp_path):
+    values = write(tmp_path, "row,where,value,unit\nripple,tt,30,mV\n")
+    assert "recorded no drift or handover figure" in datasheet.recalibration_text([values])

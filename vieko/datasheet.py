@@ -15,7 +15,8 @@ PINS = [
     ("VIN", "supply", "2.0 to 3.0 V", "power input"),
     ("VDD", "supply", "1.20 V ± 10 %", "always-on logic rail, also feeds the sensor core and the drivers' first stages"),
     ("VSS", "ground", "0 V", ""),
-    ("VREF", "input", "0.800 V ± 2 mV", "reference, loaded by the ring only while calibrating"),
+    ("VREF", "input", "0.800 V ± 2 mV", "reference from 100 Ω or less, which the calibration assumes; "
+     "a ring draws 5.5 to 11.4 uA from it only while a core calibrates"),
     ("CLK", "input", "VDD", "50 MHz, 50 % duty"),
     ("EN", "input", "VDD", "high enables; low resets the logic, stops the ring and opens every switch"),
     ("VOUT", "output", "0.80 V", "retention rail, 0 to 4 mA, 10 nF on chip"),
@@ -49,6 +50,7 @@ RECORD_PAGES = [
     ("Model records", "model.md", "`make model`: the model at the four corners and its long records"),
     ("Losses", "losses.md", "`make losses`: where the power goes"),
     ("Logic flow", "flow.md", "`make logic`: the routed logic"),
+    ("Starts", "starts.md", "`make starts`: the operating point at every process, VDD end and three temperatures"),
 ]
 
 PLOTS = [
@@ -203,7 +205,16 @@ def verdict(run):
 
 
 # Figures that no row holds but the datasheet quotes, with their bench and unit
-PRINTED = {"shutdown_vin_ua": ("powerup", "uA"), "shutdown_vdd_ua": ("powerup", "uA")}
+PRINTED = {"shutdown_vin_ua": ("powerup", "uA"), "shutdown_vdd_ua": ("powerup", "uA"),
+           "vout_held_v": ("drift", "V"), "count_cold": ("drift", ""), "count_hot": ("drift", "")}
+
+
+# A deck's bench prints into run.log, a command bench into command.log
+def bench_log(folder):
+    for name in ("run.log", "command.log"):
+        if (folder / name).is_file():
+            return (folder / name).read_text(errors="replace")
+    raise OSError(f"no run.log or command.log in {folder}")
 
 
 # ngspice prints these in run.log, and the post its own figures in post.log
@@ -216,7 +227,7 @@ def printed(run):
         for folder in sorted(path for path in root.iterdir() if path.is_dir()):
             try:
                 corner, params = records.split_point(folder.name)
-                text = (folder / "run.log").read_text(errors="replace")
+                text = bench_log(folder)
             except (records.RecordError, OSError) as error:
                 raise DatasheetError(f"{folder}: {error}") from error
             found = dict(records.FIGURE.findall(text))
@@ -264,6 +275,7 @@ def page(specs, values, pending, records, doc):
         lines += ["## Open items", "", "Budgets, aims and model figures on the pending list, beside the rows:", ""]
         lines += [f"- {key}: {reason}" for key, reason in others]
         lines.append("")
+    lines += ["## Background recalibration", "", recalibration_text(records), ""]
     lines += ["## Shutdown current", "", shutdown_text(records), ""]
     lines += ["## Records", "", "| Record | Page | Runs |", "|---|---|---|"]
     lines += [f"| {name} | [{file}]({file}) | {what} |" for name, file, what in RECORD_PAGES
@@ -273,6 +285,33 @@ def page(specs, values, pending, records, doc):
         if (doc / file).is_file():
             lines += [f"### {title}", "", f"![{title}]({file})", ""]
     return "\n".join(lines)
+
+
+def recorded(records, row):
+    return [(where, value) for path in records for name, where, value, _ in read_values(path) if name == row]
+
+
+def recalibration_text(records):
+    text = ("Every 65,536 clock cycles (1.31 ms at 50 MHz) the idle sensor core is calibrated on VREF in "
+            "a slot of 66 cycles while the other core senses VOUT, and at the slot's last edge the loop's "
+            "count and threshold move to it together. The first slot starts when READY rises.")
+    held = recorded(records, "vout_held_v")
+    if held:
+        text += (" Without recalibration a code stored at -40 C holds VOUT at 125 C at "
+                 + " and ".join(f"{number(value)} V ({where})" for where, value in sorted(held))
+                 + ", found from the hot ring's count on the drift bench.")
+    after = recorded(records, "drift_after")
+    if after:
+        text += (" With it, the mean VOUT after the first handover is "
+                 + " and ".join(f"{number(value)} V ({where})" for where, value in sorted(after))
+                 + " on the whole converter at 125 C, 4 mA.")
+    step = recorded(records, "handover_step")
+    if step:
+        text += (" A handover moves the 1.5 us mean by "
+                 + " and ".join(f"{number(value)} mV ({where})" for where, value in sorted(step)) + ".")
+    if not (held or after or step):
+        text += " The sign-off run recorded no drift or handover figure."
+    return text
 
 
 def shutdown_text(records):
