@@ -262,3 +262,85 @@ flow, the logic's power, CI's time and the fitted model), and name what covers t
      - Each dummy has its gate, source and drain on one rail, so LVS drops it, and the decap
        is drawn in sense_mux.
      - lvs of both cells in ``signoff run signoff/sensor_core.toml``
+
+Fourth reading
+--------------
+
+The signed-off converter was run at cases that no bench ran, and the plan's background
+recalibration was read against the requirements by arithmetic. The findings below that this
+part of the work answers name what covers them; finding 26 belongs to the protection work that
+follows and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The ring slows by 16 to 20 % from -40 to 125 C at 0.8 V, so a code stored at one
+       temperature holds VOUT far from 0.80 V at the other (a cold code at ff held at 125 C
+       reads about 0.96 V).
+     - high
+     - Twin sensor cores take turns. The idle core is calibrated on VREF in a background slot
+       every 65,536 cycles, and the loop moves to it at one clock edge.
+     - drift_after at slow and fast (drift bench); the model's temperature ramp with and
+       without slots in ``make model``
+   * - 24
+     - A single ring moved to VREF for a recalibration leaves the loop blind, about 70 mV of
+       extra droop if the load steps then.
+     - medium
+     - The active core keeps sensing through the idle core's slot, and the handover moves the
+       count and the threshold together.
+     - handover_step at tt (handover bench); the model's load step at each phase of a slot in
+       ``make model``; the logic bench's slot and handover checks
+   * - 25
+     - VRING takes 198 ns to follow VOUT at 0.45 V at slow_cold, against a 200 ns wait.
+     - medium
+     - Sixteen cycles of settling on VOUT in the start-up calibration and in every slot.
+     - the sensor bench's mux_settle_ns against the 320 ns wait; the logic bench's slot
+       timing
+   * - 26
+     - A VDD dip can corrupt a register; a threshold above about 190 counts is never reached
+       and VOUT climbs towards VIN/2 with READY high.
+     - high
+     - The range check of both thresholds is built with the slots (30 to 100 counts per
+       window, a bad slot repeats, a bad active threshold recalibrates). The over-voltage guard
+       and the reset from VDD are the protection work.
+     - the logic bench's slot_rejected and active_rejected checks; pending: the guard, the
+       reset from VDD and their benches
+   * - 27
+     - The efficiency and light-load figures left out the clock trees, 0.11 mW of the routed
+       0.57 mW.
+     - medium
+     - logic_mw adds an estimate of sg13g2_buf_1 trees at eight sinks each, with the
+       buffers behind a clock gate switched at the gate's enable duty.
+     - efficiency and light_load_power; the flow prints the routed power beside it
+   * - 28
+     - The second core adds about 50 flip-flops, about 0.1 mW if clocked every cycle.
+     - medium
+     - Each core's registers, the slot's registers and the period's upper bits are on
+       sg13g2_lgcp_1 clock gates, and so are the start-up registers once READY is set.
+     - logic_mw of every regulation run; efficiency at fast_hot
+   * - 29
+     - The drift bench as first planned ran 10 to 14 us of converter, 870 to 2900 CPU s.
+     - medium
+     - A stored code that skips the start-up sum on VREF, VOUT precharged to the code's level,
+       the first slot at PWR_EN, and the mean taken 0.8 to 2.3 us after the handover.
+     - the drift bench's cpu_s
+   * - 33
+     - The ring draws 5.5 to 11.4 uA from VREF while calibrating; 1 kohm of source would add
+       6 to 11 mV.
+     - low
+     - The datasheet gives the VREF source impedance that the calibration assumes, 100 ohm.
+     - the datasheet's pin table
+   * - 34
+     - The whole converter's operating point failed at tt and -40 C.
+     - medium
+     - With every switch open CP has no DC path but leakage; the converter's fixture gives the
+       solver 1 Tohm from every node.
+     - ``make starts`` (every process, both VDD ends, three temperatures); tt at -40 C and
+       125 C in ``make crossings``
