@@ -25,17 +25,25 @@ toggles of a series-parallel stage with a 0.4 nF MIM flying capacitor.
           │ nonoverlap        │◄── PHASE, PWR_EN                │
           └───────────────────┘        ▲                        │
                                        │                        │
- CLK, EN ───────────────────►┌─────────┴────────┐  SEL  ┌───────▼─────────┐
-                             │ vieko_ctrl (RTL) ├──────►│ sense_mux       │◄── VREF
-                             │ window, counter, │       └───────┬─────────┘
- READY ◄─────────────────────┤ calibration, PI  │ RING_EN  VRING│
-                             └─────────▲────────┘──────►┌───────▼─────────┐
-                                       │ RING (1.2 V)   │ ring and level  │
-                                       └────────────────┤ shifter to VDD  │
+ CLK, EN ───────────────────►┌─────────┴────────┐ SEL   ┌───────▼─────────┐
+                             │ vieko_ctrl (RTL) ├──────►│ sense_mux A     │◄── VREF
+                             │ two windows,     │       └───────┬─────────┘
+ READY ◄─────────────────────┤ slots, handover, │ RING_EN VRING │
+                             │ calibration, PI  ├──────►┌───────▼─────────┐
+                             └──┬──────▲──▲─────┘       │ ring A, shifter │
+                                │      │  └─────────────┤ to VDD          │
+                                │      │ RING (1.2 V)   └─────────────────┘
+                                │      │        SEL_B   ┌─────────────────┐
+                                ├──────┼───────────────►│ sense_mux B     │◄── VREF, VOUT
+                                │      │                └───────┬─────────┘
+                                │      │      RING_EN_B VRING_B │
+                                └──────┼───────────────►┌───────▼─────────┐
+                                       │ RING_B         │ ring B, shifter │
+                                       └────────────────┤ to VDD          │
                                                         └─────────────────┘
 ```
 
-The sensor core is the sense mux, the ring and its level shifter.
+A sensor core is the sense mux, the ring and its level shifter. The two cores are the same drawn cells and take turns: one senses VOUT for the loop while the other is calibrated on VREF in a background slot every 65,536 cycles, so the regulation point follows the die's temperature after start-up.
 
 ## Results
 
@@ -133,7 +141,8 @@ with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Py
 | `make pex` | extracts both cells (capacitance only) and runs the typical run on them |
 | `make corners` | completes the points of the last `make signoff` run with fast_hot, the power-up at VIN 2.0 V and the line steps at every corner and both loads, so every transistor bench is recorded at the five corners and both VIN ends; writes `doc/corners.md` |
 | `make mc` | the sensor core's fixed-seed mismatch, 30 samples at tt, slow and fast; writes its table into `doc/sensor.md` |
-| `make crossings` | passives of the other side at slow and fast, and slow at VIN 3.0 V; writes `doc/crossings.md` |
+| `make crossings` | passives of the other side at slow and fast, slow at VIN 3.0 V, and tt at -40 and 125 C; writes `doc/crossings.md` |
+| `make starts` | the operating point and the first 0.4 us after EN at every process, both VDD ends and -40, 27 and 125 C, from VOUT 0 and 0.8 V at both VIN ends; writes `doc/starts.md` |
 | `make losses` | where the power goes, block by block, at tt and fast_hot |
 | `make model` | fits the real-number model from block simulations at the five corners (the ring also at -40 and 125 C), compares it with the transistors, and runs its long records (load steps at eight phases and in each phase of a background slot, the second handover, a temperature ramp from -40 to 125 C with and without recalibration, light-load start-up, line steps, efficiency and VOUT against load); writes `doc/model.md` |
 | `make logic` | the cocotb bench and the Icarus reset test of the logic around the model fitted at tt, then the OpenROAD flow with that bench's activity (`make flow` alone for the flow) |
