@@ -31,6 +31,8 @@ EN is an asynchronous reset. It is released into CLK through the two-stage synch
 
 Every port meets a kit buffer in the analog top. Inputs are driven by sg13g2_buf_4, and outputs see 10 fF with an output delay of 4 ns (maximum) and 0 ns (minimum) against CLK.
 
+With the second sensor core, its ring is a third clock (ring_b, 1.65 ns, both edges) with the same crossing exceptions as ring. The logic's clock gates are the kit's sg13g2_lgcp_1, instantiated in the RTL and kept through synthesis and clock-tree synthesis. With both cores and every gate, the routed logic has 2,853 cells, 0.431 ns of setup slack and 0.084 ns of hold slack, and no violation (`signoff sim signoff/vieko.toml flow` at commit e5ee525; the tables below are the single core's).
+
 ## Corners and derate
 
 - CORNERS = slow fast, with the kit's own sg13g2_stdcell Liberty: slow 1.08 V 125 C and fast 1.32 V −40 C. The platform ships older copies (revision 0.1.3 against the kit's 0.1.4, with other cell footprints), so config.mk names the kit's files. Synthesis maps to the typical Liberty.
