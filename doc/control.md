@@ -21,7 +21,7 @@ Each core has its own Gray counters, samples and sliding window (vieko_sense), o
 | settle on VOUT | 16 | 0 | 0 |
 | regulate | from then on | 0 | 1 |
 
-Start-up calibrates core A alone, so the start-up time and the load on VREF are those of a single core. Core A's ring starts two cycles after EN rises, with the synchronised reset. VRING takes 198 ns to follow VOUT at 0.45 V at slow_cold (sensor bench, mux_settle_ns), so the wait on VOUT is sixteen cycles, in start-up and in every slot. The threshold is the sum of four windows, so it is held in quarter counts. The states are Gray-ordered, so SEL and PWR_EN are decoded from a single changing state bit and cannot glitch. EN low resets every register at once.
+Start-up calibrates core A alone, so the start-up time and the load on VREF are those of a single core. Core A's ring starts two cycles after EN rises, with the synchronised reset. VRING takes 198 ns to follow VOUT at 0.45 V at slow_cold (sensor bench, mux_settle_ns), so the wait on VOUT is sixteen cycles, in start-up and in every slot. The six cycles more moved the light-load start-up at tt, VIN 3.0 V, 0.1 mA on the fitted model from 2.15 to 4.01 us to the band, with its peak from 0.844 to 0.859 V, because the last start-up packets now land later against a slowly draining output (`make model` at commit 62895d5, against the same case with ten cycles). The threshold is the sum of four windows, so it is held in quarter counts. The states are Gray-ordered, so SEL and PWR_EN are decoded from a single changing state bit and cannot glitch. EN low resets every register at once.
 
 ## Background slots
 

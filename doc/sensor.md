@@ -1,6 +1,6 @@
 # Sensor core
 
-The sensor core turns a voltage into a frequency that the logic can count. A three-stage inverter ring is powered from VRING, and the sense mux connects VRING to either VREF or VOUT. A level shifter brings the ring's output up to VDD as RING, which the logic counts on both edges over a window of eight clock cycles (160 ns). At start-up the ring runs from VREF and its count becomes the threshold. From then on the ring runs from VOUT, so a count equal to the threshold means VOUT equals VREF whatever the process, temperature or mismatch of the ring.
+The sensor core turns a voltage into a frequency that the logic can count. A three-stage inverter ring is powered from VRING, and the sense mux connects VRING to either VREF or VOUT. A level shifter brings the ring's output up to VDD as RING, which the logic counts on both edges over a window of eight clock cycles (160 ns). At start-up the ring runs from VREF and its count becomes the threshold. From then on the ring runs from VOUT, so a count equal to the threshold means VOUT equals VREF whatever the process or mismatch of the ring, at the temperature of the calibration. The ring slows as it warms, so a threshold taken at one temperature holds VOUT away from VREF at another. The converter therefore has two identical cores that take turns, and the idle one is calibrated again every 1.31 ms (Control logic, "Background slots").
 
 | Port | Block | Domain | Function |
 |---|---|---|---|
