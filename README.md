@@ -47,63 +47,51 @@ A sensor core is the sense mux, the ring and its level shifter. The two cores ar
 
 ## Results
 
-Every converter figure below comes from the converter's schematic with the sensor core's
-extracted netlist (sense_mux and ring, drawn and extracted by Magic, capacitance only), with the
-logic co-simulated in Icarus through d_cosim. Every figure is from one run of `signoff run
-signoff/vieko.toml` made by `.ci/run` on a clean clone of commit 449351e, which ended SIGNOFF
-PASS, as did `signoff run signoff/sensor_core.toml` in the same CI run. The tt column is at 27 C
-and VDD 1.20 V; the worst column is the worst over the corners that the row names, with its
-corner. `doc/datasheet.md` has every row with its margin.
+Every converter figure below comes from the converter's schematic with both sensor cores'
+extracted netlists (sense_mux and ring, drawn and extracted by Magic, capacitance only), with the
+logic co-simulated in Icarus through d_cosim. The regulation, start-up and power-up figures are
+from the runs of `signoff run signoff/vieko.toml` made by `.ci/run` on a clean clone of commit
+4af375c, and the handover and drift figures from single-bench runs of `signoff sim` at the commits
+named. The tt column is at 27 C and VDD 1.20 V; the worst column is the worst over the corners
+that the row names, with its corner. `doc/datasheet.md` has every row of the last complete
+sign-off run with its margin.
 
 | Figure | tt | Worst over corners | Limit | Run |
 |---|---|---|---|---|
-| Mean VOUT, VIN 2.0 and 3.0 V, 0.5 and 4 mA | 0.794 to 0.801 V | 0.790 V (slow, VIN 2.0 V, 0.5 mA) | 0.76 to 0.84 V | regulation |
-| Ripple at 4 mA | 56.0 / 59.3 mV (VIN 2.0 / 3.0 V) | 70.6 mV (fast, VIN 3.0 V) | at most 80 mV | regulation |
-| Efficiency, VIN 2.0 V, 4 mA, logic estimate included | 61.2 % | 57.9 % (fast_hot) | at least 55 % (stretch 65 % at tt, not met) | regulation |
-| Enable to VOUT in band | 3.94 us (VIN 2.0 V, 4 mA) | 4.45 us (fast, VIN 2.0 V, 4 mA) | at most 8 us | startup |
-| Enable to READY | 6.13 us (VIN 2.0 V, 4 mA) | 7.13 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own row) | startup |
-| Enable to READY, VIN 3.0 V, 1 mA | 3.61 us | 4.73 us (slow_cold) | at most 8 us (own row) | startup |
+| Mean VOUT, VIN 2.0 and 3.0 V, 0.5 and 4 mA | 0.799 to 0.805 V | 0.793 V (slow, VIN 2.0 V, 0.5 mA) | 0.76 to 0.84 V | regulation |
+| Ripple at 4 mA | 33.7 / 57.9 mV (VIN 2.0 / 3.0 V) | 65.6 mV (fast, VIN 3.0 V) | at most 80 mV | regulation |
+| Efficiency, VIN 2.0 V, 4 mA, logic estimate with its clock trees included | 60.5 % | 56.4 % (fast_hot) | at least 55 % (stretch 65 % at tt, not met) | regulation |
+| Logic estimate with its clock trees, VIN 2.0 V, 4 mA | 0.506 mW | 0.724 mW (fast) | plan's budget 0.5 mW at tt | regulation |
+| Enable to VOUT in band | 3.88 us (VIN 2.0 V, 4 mA) | 4.18 us (fast, VIN 2.0 V, 4 mA) | at most 8 us | startup |
+| Enable to READY | 5.93 us (VIN 2.0 V, 4 mA) | 7.27 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own row) | startup |
 | Lowest CN in start-up | -0.181 V (VIN 3.0 V, 4 mA) | -0.204 V (slow, VIN 3.0 V, 4 mA) | at least -0.3 V (own row) | startup |
-| Enable to VOUT in band, VIN 2 us after EN | | 4.76 us (slow, VIN 2.0 V, 4 mA), 3.25 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own rows) | startup_late |
-| Highest start-up peak | 0.835 V (VIN 3.0 V, 0.5 mA) | 0.872 V (slow, VIN 3.0 V, 1 mA) | none (aim: no overshoot) | startup |
+| Highest start-up peak | 0.865 V (VIN 3.0 V, 4 mA) | 0.870 V (slow_cold, VIN 3.0 V, 0.5 mA) | none (aim: no overshoot) | startup |
 | VOUT with EN low, supplies in either order | 40.4 mV | 42.4 mV (fast) | at most 100 mV | powerup, VIN 3.0 V |
-| Shutdown current with EN low | 3.6 uA from VIN | 4.9 uA from VIN (fast) | none (printed) | powerup, VIN 3.0 V |
-| Droop, 0.5 to 4 mA step | 77.2 / 95.2 mV (VIN 2.0 / 3.0 V) | 108.2 mV (slow, VIN 3.0 V) | at most 150 mV (stretch 100 mV at tt, met) | loadstep |
-| Settling after the steps | 0 us (the moving mean never left the band) | 0.94 us (slow, VIN 2.0 V) | at most 2 us | loadstep |
-| Line step, VIN 2.0 to 3.0 V in 1 us, 4 mA, highest 1.5 us mean | | 0.828 V (slow) | at most 0.84 V (own row) | linestep |
-| Line step, VIN 3.0 to 2.0 V in 1 us, 4 mA, lowest 1.5 us mean | | 0.762 V (slow) | at least 0.76 V (own row) | linestep |
-| Gate overlap while VDD collapses | | -668 mV (slow_cold) | at most 0 mV (own row) | brownout, VIN 3.0 V, 4 mA |
-| Light-load power, VIN 2.4 V, 0.1 mA, logic estimate included | 0.639 mW | | at most 1.0 mW | lightload |
-| Worst mean error of the typical run (VIN 2.4 V, 3 mA, 0.5 mA, 4 mA, 3 mA) | 8.7 mV (-8.7 mV) | | at most 40 mV | typ |
-| Ring at VRING 0.84 V | 193.9 MHz | 273.4 MHz (fast) | at most 400 MHz at fast | sensor |
-| One count at VREF | 6.78 mV | 10.06 mV (slow) | at most 15 mV at slow and slow_cold | sensor |
-| Calibration error, ten mismatch samples | -1.82 to 0.56 mV | | -5 to 5 mV | sensor, tt samples 1 to 10 |
-| Error with the fixed typical code, ten mismatch samples | -8.1 to 9.2 mV | | none (printed) | sensor, tt samples 1 to 10 |
-| Model's mean VOUT less the transistors', VIN 2.4 V, 3 mA | 3.2 mV | 6.2 mV (slow) | -15 to 15 mV | model (fitted model against the schematic) |
-| Flying capacitance seen by the packets | 0.400 nF | 0.360 nF (slow), 0.438 nF (fast) | 0.345 to 0.46 nF (own row) | stage (fit of the schematic stage) |
-| Logic bench failures and reset-test unknowns | 0 and 0 | | 0 | logic (RTL on the model fitted at tt) |
-| Routed logic: worst setup and hold slack, violations | 0.571 ns, 0.093 ns, 0 | slow and fast Liberty, 5 % derate | at least 0 ns, 0 | flow |
-| Logic power (OpenSTA estimate, the corner's Liberty) | 0.46 mW (0.57 mW routed, make logic) | 0.60 mW (fast) | plan's budget 0.5 mW at tt | regulation, flow |
+| Step of the 1.5 us mean at the handover, VIN 2.4 V, 3 mA | 0.99 mV | | -5 to 5 mV (own row) | handover (`signoff sim` at commit 08c1d64) |
+| Mean after the first handover, code stored at -40 C, run at 125 C, 4 mA | | 0.796 V (slow), 0.799 V (fast) | 0.79 to 0.81 V (own row) | drift (`signoff sim` at commit 68d946a) |
+| Mean before that handover | | 0.776 V (slow), 0.938 V (fast) | none (printed) | drift (`signoff sim` at commit 68d946a) |
 
-The planted faults were all caught in that run: the level shifter's VDD detector gated by VIN
-instead of VDD, so the VDD-absent clamp never holds a latch off (powerup_off), one MIM square of the flying capacitor left open (stage_cfly), calibration
-summing three windows instead of four (logic_bench), and in the sensor core's configuration the
-mux's VREF and VOUT labels swapped (LVS). CI took 3566 s of wall time on 8 cores, and its longest
-run 793 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA). What is still open, budgets and aims
-included, stands in `signoff/pending`.
+The efficiency and light-load figures add the logic's OpenSTA estimate with its clock trees to the
+1.2 V rail. The drift rows hold a code stored at -40 C on the whole converter at 125 C through
+the first background slot, and the handover row is the step of the 1.5 us mean when the loop moves
+to the freshly calibrated core. The converter runs' CPU time rose by about half with the second
+core, and the longest run of those figures took 1113 CPU s (regulation at fast, VIN 3.0 V,
+0.5 mA). What is still open, budgets and aims included, stands in `signoff/pending`.
 
-In that run the fitted model agreed with the transistors within 0.7 to 6.2 mV at the four
-corners. `make model` (`doc/model.md`, run on a fresh clone of commit 9d5f7ac) records the same
-comparison at the five corners and runs what is too long for transistors: the load step at each
-of the eight clock cycles of the window at every corner (worst droop 89 mV, slow, VIN 2.0 V),
-the light-load start-up (in band within 2.85 us at 0.1 mA), the line steps at every corner and
-the efficiency against load. Its load-step droop reads lower than the transistors', so those
-margins are optimistic.
+`make model` (`doc/model.md`, run on a fresh clone of commit 62895d5) records the model's
+agreement at the five corners (-2.4 to 5.1 mV) and runs what is too long for transistors: the
+load step at each of the eight clock cycles of the window and at each phase of a slot, the second
+handover, a temperature ramp from -40 to 125 C with and without recalibration (with it the
+interval means stay within 0.797 to 0.810 V; without it VOUT reaches 0.971 V at fast), the
+light-load start-up, the line steps and the efficiency against load. Its load-step droop reads
+lower than the transistors', so those margins are optimistic.
 
 Records of the sweeps are in `doc/corners.md` (every transistor bench at the five corners and
-both VIN ends, and the line steps at every corner and both loads), `doc/sensor.md` (the
-mismatch of `make mc`), `doc/crossings.md` (passives of the other side at slow and fast, and slow
-at VIN 3.0 V, every row met), `doc/losses.md` (where the power goes), `doc/model.md` and
+both VIN ends, and the line steps at every corner and both loads, on the single-core converter of
+commit 449351e, not run again), `doc/sensor.md` (the mismatch of `make mc`, and the drift of one
+calibration per process), `doc/crossings.md` (passives of the other side at slow and fast, slow
+at VIN 3.0 V and tt at both temperature ends; one case is on the pending list), `doc/starts.md`
+(the operating point at every process, VDD end and temperature), `doc/losses.md` (where the power goes), `doc/model.md` and
 `doc/flow.md`.
 
 ![VOUT, PHASE, VRING and READY of the typical run](doc/typ_tt.png)
