@@ -53,8 +53,8 @@ logic co-simulated in Icarus through d_cosim. The regulation, start-up and power
 from the runs of `signoff run signoff/vieko.toml` made by `.ci/run` on a clean clone of commit
 4af375c, and the handover and drift figures from single-bench runs of `signoff sim` at the commits
 named. The tt column is at 27 C and VDD 1.20 V; the worst column is the worst over the corners
-that the row names, with its corner. `doc/datasheet.md` has every row of the last complete
-sign-off run with its margin.
+that the row names, with its corner. `doc/datasheet.md` has every row of that run with its
+margin.
 
 | Figure | tt | Worst over corners | Limit | Run |
 |---|---|---|---|---|
@@ -75,8 +75,12 @@ The efficiency and light-load figures add the logic's OpenSTA estimate with its 
 1.2 V rail. The drift rows hold a code stored at -40 C on the whole converter at 125 C through
 the first background slot, and the handover row is the step of the 1.5 us mean when the loop moves
 to the freshly calibrated core. The converter runs' CPU time rose by about half with the second
-core, and the longest run of those figures took 1113 CPU s (regulation at fast, VIN 3.0 V,
-0.5 mA). What is still open, budgets and aims included, stands in `signoff/pending`.
+core. CI at commit 4af375c took 5454 s of wall time on 8 cores and its longest run 1113 CPU s
+(regulation at fast, VIN 3.0 V, 0.5 mA). Its sign-off of the converter ended SIGNOFF FAIL on one
+point: the regulation run at slow_cold, VIN 3.0 V, 0.5 mA read 0.799 V but failed its window's
+own check by 0.06 mV, and that point now stands on the pending list. Every other row was met,
+the three planted faults were caught, and the sensor core's configuration ended SIGNOFF PASS.
+`doc/datasheet.md` is written from that run. What is still open, budgets and aims included, stands in `signoff/pending`.
 
 `make model` (`doc/model.md`, run on a fresh clone of commit 62895d5) records the model's
 agreement at the five corners (-2.4 to 5.1 mV) and runs what is too long for transistors: the

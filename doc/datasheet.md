@@ -11,7 +11,7 @@ Vieko is a 2:1 series-parallel switched-capacitor converter in IHP SG13G2 that h
 | VIN | supply | 2.0 to 3.0 V | power input |
 | VDD | supply | 1.20 V ± 10 % | always-on logic rail, also feeds the sensor core and the drivers' first stages |
 | VSS | ground | 0 V |  |
-| VREF | input | 0.800 V ± 2 mV | reference, loaded by the ring only while calibrating |
+| VREF | input | 0.800 V ± 2 mV | reference from 100 Ω or less, which the calibration assumes; a ring draws 5.5 to 11.4 uA from it only while a core calibrates |
 | CLK | input | VDD | 50 MHz, 50 % duty |
 | EN | input | VDD | high enables; low resets the logic, stops the ring and opens every switch |
 | VOUT | output | 0.80 V | retention rail, 0 to 4 mA, 10 nF on chip |
@@ -32,61 +32,71 @@ Vieko is a 2:1 series-parallel switched-capacitor converter in IHP SG13G2 that h
 
 Every row of the sign-off, with its worst figure over the corners and loads that the row names and its margin to the limit. A negative margin is a missed limit. The figures come from these runs:
 
-- the sign-off run in vieko at commit 449351e, verdict SIGNOFF PASS
-- the sign-off run in sensor_core at commit 449351e, verdict SIGNOFF PASS
+- the sign-off run in vieko at commit 4af375c, verdict SIGNOFF FAIL
+- the sign-off run in sensor_core at commit 4af375c, verdict SIGNOFF PASS
 
 | Row | Limit | Worst | Unit | Where | Margin | From | Status |
 |---|---|---|---|---|---|---|---|
-| vout_mean | ≥ 0.76, ≤ 0.84 | 0.7903 | V | slow iload=0.0005 vin=2.0 | 0.03031 | schematic converter with the extracted sensor core | met |
-| ripple | ≤ 80 | 70.57 | mV | fast iload=0.004 vin=3.0 | 9.425 | schematic converter with the extracted sensor core | met |
-| efficiency | ≥ 55 | 57.86 | % | fast_hot iload=0.004 vin=2.0 | 2.86 | schematic converter with the extracted sensor core | met |
-| efficiency_stretch (stretch) | ≥ 65 | 61.16 | % | tt iload=0.004 vin=2.0 | -3.844 | schematic converter with the extracted sensor core | missed |
-| startup | ≤ 8 | 4.448 | us | fast iload=0.004 vin=2.0 | 3.552 | schematic converter with the extracted sensor core | met |
+| vout_mean | ≥ 0.76, ≤ 0.84 | | V | | | schematic converter with the extracted sensor core | pending |
+| ripple | ≤ 80 | 65.63 | mV | fast iload=0.004 vin=3.0 | 14.37 | schematic converter with the extracted sensor core | met |
+| efficiency | ≥ 55 | 56.39 | % | fast_hot iload=0.004 vin=2.0 | 1.394 | schematic converter with the extracted sensor core | met |
+| efficiency_stretch (stretch) | ≥ 65 | 60.46 | % | tt iload=0.004 vin=2.0 | -4.538 | schematic converter with the extracted sensor core | missed |
+| startup | ≤ 8 | 4.176 | us | fast iload=0.004 vin=2.0 | 3.824 | schematic converter with the extracted sensor core | met |
 | powerup_off | ≤ 100 | 42.35 | mV | fast vin=3.0 | 57.65 | schematic converter with the extracted sensor core | met |
-| droop | ≤ 150 | 108.2 | mV | slow vin=3.0 | 41.79 | schematic converter with the extracted sensor core | met |
-| droop_stretch (stretch) | ≤ 100 | 95.2 | mV | tt vin=3.0 | 4.799 | schematic converter with the extracted sensor core | met |
-| loop_settle | ≤ 2 | 0.9386 | us | slow vin=2.0 | 1.061 | schematic converter with the extracted sensor core | met |
-| light_load_power | ≤ 1 | 0.6389 | mW | tt iload=0.0001 vin=2.4 | 0.3611 | schematic converter with the extracted sensor core | met |
+| droop | ≤ 150 | 112.5 | mV | slow vin=3.0 | 37.47 | schematic converter with the extracted sensor core | met |
+| droop_stretch (stretch) | ≤ 100 | 100.3 | mV | tt vin=3.0 | -0.346 | schematic converter with the extracted sensor core | missed |
+| loop_settle | ≤ 2 | 0.8335 | us | slow vin=2.0 | 1.167 | schematic converter with the extracted sensor core | met |
+| light_load_power | ≤ 1 | 0.654 | mW | tt iload=0.0001 vin=2.4 | 0.346 | schematic converter with the extracted sensor core | met |
 | ring_speed | ≤ 400 | 273.4 | MHz | fast | 126.6 | extracted sensor core | met |
 | count_lsb | ≤ 15 | 10.06 | mV | slow | 4.936 | extracted sensor core | met |
 | sensor_mismatch | ≥ -5, ≤ 5 | -1.821 | mV | tt sample 2 | 3.179 | extracted sensor core | met |
 | sensor_fixed_code (stretch) | reported | -8.144 to 9.172 | mV | tt sample 5; tt sample 1 | | extracted sensor core | reported |
-| typical_run | ≤ 40 | 8.733 | mV | tt iload=0.003 vin=2.4 | 31.27 | schematic converter with the extracted sensor core | met |
-| model_agreement | ≥ -15, ≤ 15 | 6.163 | mV | slow iload=0.003 vin=2.4 | 8.837 | fitted model against the schematic converter | met |
+| typical_run | ≤ 40 | 10.9 | mV | tt iload=0.003 vin=2.4 | 29.1 | schematic converter with the extracted sensor core | met |
+| model_agreement | ≥ -15, ≤ 15 | 5.145 | mV | slow iload=0.003 vin=2.4 | 9.855 | fitted model against the schematic converter | met |
 | logic_bench | ≤ 0 | 0 |  | tt | 0 | RTL with the fitted model | met |
 | logic_reset | ≤ 0 | 0 |  | tt | 0 | RTL with the fitted model | met |
-| flow_setup | ≥ 0 | 0.571 | ns | tt | 0.571 | routed logic | met |
-| flow_hold | ≥ 0 | 0.0925 | ns | tt | 0.0925 | routed logic | met |
+| flow_setup | ≥ 0 | 0.4313 | ns | tt | 0.4313 | routed logic | met |
+| flow_hold | ≥ 0 | 0.084 | ns | tt | 0.084 | routed logic | met |
 | flow_routed | ≤ 0 | 0 |  | tt | 0 | routed logic | met |
-| startup_cn | ≥ -0.3 | -0.2038 | V | slow iload=0.004 vin=3.0 | 0.09615 | schematic converter with the extracted sensor core | met |
-| startup_ready | ≤ 8 | 7.131 | us | fast iload=0.0005 vin=3.0 | 0.8688 | schematic converter with the extracted sensor core | met |
-| startup_ready_1ma | ≤ 8 | 4.733 | us | slow_cold iload=0.001 vin=3.0 | 3.267 | schematic converter with the extracted sensor core | met |
-| startup_late_vin_weak | ≤ 8 | 4.764 | us | slow iload=0.004 vin=2.0 | 3.236 | schematic converter with the extracted sensor core | met |
-| startup_late_vin_large | ≤ 8 | 3.255 | us | fast iload=0.0005 vin=3.0 | 4.745 | schematic converter with the extracted sensor core | met |
-| brownout_overlap | ≤ 0 | -668.3 | mV | slow_cold iload=0.004 vin=3.0 | 668.3 | schematic converter with the extracted sensor core | met |
-| linestep_rise_high | ≤ 0.84 | 0.8285 | V | slow iload=0.004 vin_dir=1 | 0.01153 | schematic converter with the extracted sensor core | met |
-| linestep_rise_low | ≥ 0.76 | 0.7982 | V | slow iload=0.004 vin_dir=1 | 0.03824 | schematic converter with the extracted sensor core | met |
-| linestep_fall_high | ≤ 0.84 | 0.8014 | V | slow iload=0.004 vin_dir=-1 | 0.03856 | schematic converter with the extracted sensor core | met |
-| linestep_fall_low | ≥ 0.76 | 0.762 | V | slow iload=0.004 vin_dir=-1 | 0.001968 | schematic converter with the extracted sensor core | met |
+| startup_cn | ≥ -0.3 | -0.2037 | V | slow iload=0.004 vin=3.0 | 0.09625 | schematic converter with the extracted sensor core | met |
+| startup_ready | ≤ 8 | 7.271 | us | fast iload=0.0005 vin=3.0 | 0.7288 | schematic converter with the extracted sensor core | met |
+| startup_ready_1ma | ≤ 8 | 5.831 | us | fast iload=0.001 vin=3.0 | 2.169 | schematic converter with the extracted sensor core | met |
+| startup_late_vin_weak | ≤ 8 | 5.03 | us | slow iload=0.004 vin=2.0 | 2.97 | schematic converter with the extracted sensor core | met |
+| startup_late_vin_large | ≤ 8 | 3.212 | us | fast iload=0.0005 vin=3.0 | 4.788 | schematic converter with the extracted sensor core | met |
+| brownout_overlap | ≤ 0 | -619.9 | mV | slow_cold iload=0.004 vin=3.0 | 619.9 | schematic converter with the extracted sensor core | met |
+| linestep_rise_high | ≤ 0.84 | 0.8272 | V | slow iload=0.004 vin_dir=1 | 0.01281 | schematic converter with the extracted sensor core | met |
+| linestep_rise_low | ≥ 0.76 | 0.7933 | V | fast iload=0.004 vin_dir=1 | 0.03328 | schematic converter with the extracted sensor core | met |
+| linestep_fall_high | ≤ 0.84 | 0.7998 | V | slow iload=0.004 vin_dir=-1 | 0.04016 | schematic converter with the extracted sensor core | met |
+| linestep_fall_low | ≥ 0.76 | 0.7613 | V | slow iload=0.004 vin_dir=-1 | 0.001338 | schematic converter with the extracted sensor core | met |
+| handover_step | ≥ -5, ≤ 5 | 0.9865 | mV | tt iload=0.003 vin=2.4 | 4.014 | schematic converter with the extracted sensor core | met |
 | stage_cfly | ≥ 0.345, ≤ 0.46 | 0.3602 | nF | slow vin=2.4 | 0.01516 | fit of the schematic power stage | met |
+| drift_after | ≥ 0.79, ≤ 0.81 | 0.7963 | V | slow | 0.006328 | schematic converter with the extracted sensor core | met |
 | core_mismatch | ≥ -5, ≤ 5 | -1.821 | mV | tt sample 2 | 3.179 | extracted sensor core | met |
 
 ## Limits not met
 
-- efficiency_stretch: 61.16 % at tt iload=0.004 vin=2.0. unmet stretch row: the efficiency at tt, VIN 2.0 V, 4 mA is 61.2 % against the stretch aim of 65 % (sign-off in .ci/run at commit 449351e, extracted sensor core); make losses puts the gate drive at 0.53 mW and the stage's loss beyond the ideal 2:1 at about 0.2 mW there, and the logic's estimate is 0.46 mW
+- vout_mean: not measured. unmet: the regulation run at slow_cold, VIN 3.0 V, 0.5 mA read a mean of 0.7991 V but failed its window's own check, halves -5.06 mV apart against 5 mV (.ci/run at commit 4af375c), so the row has no value there; at 0.5 mA and VIN 3.0 V a packet is about 40 mV and comes every microsecond or so, and the window of two whole toggle periods now holds the first handover's step; the other fifteen points are met (0.793 to 0.805 V); first attempt, not yet mended
+- efficiency_stretch: 60.46 % at tt iload=0.004 vin=2.0. unmet stretch row: the efficiency at tt, VIN 2.0 V, 4 mA is 60.5 % against the stretch aim of 65 % (sign-off in .ci/run at commit 4af375c, extracted sensor cores, the logic's estimate with its clock trees); the gate drive is 0.53 mW and the stage's loss beyond the ideal 2:1 about 0.2 mW there (make losses on the single-core converter)
+- droop_stretch: 100.3 mV at tt vin=3.0.
 
 ## Open items
 
 Budgets, aims and model figures on the pending list, beside the rows:
 
-- logic_power_budget: unmet budget: the routed logic takes 0.57 mW at tt against the plan's 0.5 mW (flow/run.sh at commit a768723, with the logic bench's regulation run at tt, VIN 2.4 V, 3 mA); the benches add the synthesised estimate, 0.46 mW at tt, 0.36 mW at slow and slow_cold and 0.57 to 0.60 mW at fast_hot and fast with each corner's Liberty (regulation runs of the sign-off in .ci/run at commit 449351e), which leaves out the clock trees' 0.11 mW; the floor is the clock pins of 148 flip-flops, and a cheaper window changes the control law
-- longest_run: unmet budget: the longest run takes 793 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA) against the plan's 8 CPU minutes, and CI took 3566 s of wall time on 8 cores against the aim of 30 minutes (.ci/run on a clean clone of commit 449351e)
+- logic_power_budget: unmet budget: the routed logic takes 0.520 mW at tt against the plan's 0.5 mW (flow/run.sh at commit e5ee525 with 6.06 to 7.6 us of the logic bench's regulation run at tt, VIN 2.4 V, 3 mA, after the first handover); the benches add the synthesised estimate with its estimated clock trees, 0.480 mW over the same window; the floor is the clock pins of the window's and the loop's flip-flops on the 50 MHz clock, and a cheaper window changes the control law
+- longest_run: unmet budget: the longest run takes 1113 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA) against the plan's 8 CPU minutes, and CI took 5454 s of wall time on 8 cores against the aim of 30 minutes and the plan's 90 (.ci/run on a clean clone of commit 4af375c); every converter run simulates both extracted sensor cores, and the runs with a slot in them both rings at once, which raised the converter runs' CPU time by about half; the line and load benches can still start from a stored code, which saves about an eighth of each
 - startup_overshoot: unmet aim: the plan's start-up budget asks for no overshoot, and the highest start-up peak is 0.872 V (startup at slow, VIN 3.0 V, 1 mA, sign-off in .ci/run at commit 449351e, extracted sensor core); at VIN 3.0 V one packet is 40 to 60 mV and the window trails VOUT by several packets, so the last start-up toggles land above the band's centre; the moving mean stays in band, and no row bounds the peak
 - model_droop: open: the fitted model reads less load-step droop than the transistors, 53 against 95 mV at tt, VIN 3.0 V, 65 against 96 mV at fast, VIN 3.0 V and 89 against 106 mV at slow, VIN 2.0 V (make model at commit 9d5f7ac for the model, the Corners page for the transistors), and no settling where the transistors settle in 0.94 us at slow, VIN 2.0 V; the model's eight-phase load-step margins are optimistic by that much
+- protection: open: the over-voltage guard from VIN (vout_guard), the reset from VDD through BOR_N, their benches, the corrupted-threshold and VDD-dip cases and the guard's planted fault are not built; the threshold range check that they rely on is built and checked by the logic bench
+- crossing_slow_crossed: unmet crossing: the regulation run at ss with the larger MIM (slow_crossed, VIN 2.0 V, 4 mA) failed its window's own check, halves 6.60 mV apart against 5 mV, with a mean of 0.7979 V and 48.2 mV of ripple (make crossings at commit 62895d5); the window of whole toggle periods starts 0.1 us before the first handover and the 0.25 us means wander by about 12 mV at this corner; before the second core the same case read 0.74 mV; not mended, and outside CI
+
+## Background recalibration
+
+Every 65,536 clock cycles (1.31 ms at 50 MHz) the idle sensor core is calibrated on VREF in a slot of 66 cycles while the other core senses VOUT, and at the slot's last edge the loop's count and threshold move to it together. The first slot starts when READY rises. Without recalibration a code stored at -40 C holds VOUT at 125 C at 0.9637 V (fast) and 0.8448 V (slow), found from the hot ring's count on the drift bench. With it, the mean VOUT after the first handover is 0.7992 V (fast) and 0.7963 V (slow) on the whole converter at 125 C, 4 mA. A handover moves the 1.5 us mean by 0.9865 mV (tt iload=0.003 vin=2.4).
 
 ## Shutdown current
 
-With EN low and both supplies up, the highest current on the power-up bench is 4.944 uA from VIN (fast vin=3.0) and 0.3172 uA from VDD (fast_hot vin=3.0), on the schematic converter.
+With EN low and both supplies up, the highest current on the power-up bench is 4.945 uA from VIN (fast vin=3.0) and 0.4556 uA from VDD (fast_hot vin=3.0), on the schematic converter.
 
 ## Records
 
@@ -98,6 +108,7 @@ With EN low and both supplies up, the highest current on the power-up bench is 4
 | Model records | [model.md](model.md) | `make model`: the model at the four corners and its long records |
 | Losses | [losses.md](losses.md) | `make losses`: where the power goes |
 | Logic flow | [flow.md](flow.md) | `make logic`: the routed logic |
+| Starts | [starts.md](starts.md) | `make starts`: the operating point at every process, VDD end and three temperatures |
 
 ## Curves
 
