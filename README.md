@@ -78,7 +78,7 @@ to the freshly calibrated core. The converter runs' CPU time rose by about half 
 core. CI at commit 4af375c took 5454 s of wall time on 8 cores and its longest run 1113 CPU s
 (regulation at fast, VIN 3.0 V, 0.5 mA). Its sign-off of the converter ended SIGNOFF FAIL on one
 point: the regulation run at slow_cold, VIN 3.0 V, 0.5 mA read 0.799 V but failed its window's
-own check by 0.06 mV, and that point now stands on the pending list. Every other row was met,
+own check by 0.06 mV, and that point now stands on the pending list. Every other binding row was met (the droop stretch row read 100.3 mV against 100),
 the three planted faults were caught, and the sensor core's configuration ended SIGNOFF PASS.
 `doc/datasheet.md` is written from that run. What is still open, budgets and aims included, stands in `signoff/pending`.
 
