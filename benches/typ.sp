@@ -3,7 +3,8 @@
 .param ten=0.1u
 .include $ROOT/circuits/vieko.sp
 .include $ROOT/benches/converter.inc
-.include $ROOT/benches/logic.inc
+* The product sequence, core B's first slot at READY included
+.model vieko_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vieko_cosim.vvp"]
 
 * LOAD PROFILE
 * LOAD from the start, then 0.5 mA at 4.5 us, 4 mA at 9.5 us and LOAD at 12.5 us, 10 ns edges.
