@@ -18,7 +18,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CORE := sense_mux ring
 GDS := $(CORE:%=build/gds/%.gds)
 
-.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings starts losses datasheet logic flow model clean
+.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings starts losses tolerance tolerance_spread datasheet logic flow model clean
 
 all: rtl layout
 
@@ -161,6 +161,23 @@ losses: rtl venv $(GDS)
 	$(PYTHON) -m vieko.records corners build/losses --bench losses --command "make losses" \
 	  --title "Losses by block" > doc/losses.md
 	$(PYTHON) -m vieko.curves losses build/losses doc/losses.png
+
+# INTEGRATION TOLERANCE
+# The open-loop pieces at trtol 1, 3 and 7 against the reference, then the page; make
+# tolerance_spread first adds the closed-loop spread of the regulation deck's copies to it.
+TOLERANCE_SPREAD := build/tolerance_spread
+tolerance: rtl venv $(GDS)
+	$(SIGNOFF) sim $(CONFIG) tolerance --corner tt,fast -j 2 --out build/tolerance
+	git rev-parse --short HEAD > build/tolerance.made_at
+	$(PYTHON) -m vieko.tolerance page build/tolerance --command "make tolerance" --made-at "$$(cat build/tolerance.made_at)" \
+	  $(if $(wildcard $(TOLERANCE_SPREAD).made_at),--spread $(TOLERANCE_SPREAD)/runs \
+	  --spread-made-at "$$(cat $(TOLERANCE_SPREAD).made_at)") > doc/tolerance.md
+
+tolerance_spread: rtl venv $(GDS)
+	$(PYTHON) -m vieko.tolerance spread $(TOLERANCE_SPREAD) > $(TOLERANCE_SPREAD).benches
+	$(SIGNOFF) sim $(TOLERANCE_SPREAD)/spread.toml $$(cat $(TOLERANCE_SPREAD).benches) --corner tt \
+	  --at vin=2.0 --at iload=0.004 -j 2 --out $(TOLERANCE_SPREAD)/runs || true
+	git rev-parse --short HEAD > $(TOLERANCE_SPREAD).made_at
 
 # DATASHEET
 # A sign-off run, where there is one, first refreshes the committed records of its values and
