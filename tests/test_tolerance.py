@@ -132,3 +132,63 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
         waveform.read(CASES / "non_numeric.txt", tolerance.CORE_COLUMNS)
     with pytest.raises(waveform.WaveformError):
         waveform.read(CASES / "missing_vout.txt", tolerance.STAGE_COLUMNS)
+
+
+# PAGE
+def figures_of(core_cal=0.5, packet=0.1, cn=0.2, hv=0.3):
+    found = {"core_rate_t3_diff_mv": -4.0, "core_cal_t3_diff_mv": core_cal, "stage_qtoggle_t3_diff_pc": packet,
+             "stage_cn_t3_diff_mv": cn, "stage_hv_t3_diff_mv": hv}
+    for label in ("vin2", "vin3"):
+        for name in ("ref", "t3"):
+            found[f"stage_q_{label}_{name}_pc"] = 150.0
+            found[f"stage_evin_{label}_{name}_pj"] = 200.0
+            found[f"stage_evdd_{label}_{name}_pj"] = 0.2
+    return found
+
+
+def test_effects_take_each_row_in_its_own_unit():
+    found = figures_of()
+    found["stage_q_vin2_t3_pc"] = 151.5
+    shifts = tolerance.effects(found, "t3")
+    assert shifts["core_raw"] == pytest.approx(4.0)
+    assert shifts["core_cal"] == pytest.approx(0.5)
+    assert shifts["packet"] == pytest.approx(0.1e-12 / 10.4e-9 * 1e3)
+    assert shifts["efficiency"] == pytest.approx(tolerance.EFFICIENCY_WORST * 0.01)
+    assert shifts["light_load"] == pytest.approx(0.0)
+
+
+def test_a_bench_is_within_only_below_a_tenth_of_every_margin():
+    assert tolerance.allowed(tolerance.effects(figures_of(), "t3"), ("vout_mean", "ripple"))
+    assert not tolerance.allowed(tolerance.effects(figures_of(core_cal=3.4), "t3"), ("vout_mean",))
+    assert not tolerance.allowed(tolerance.effects(figures_of(hv=-12.5), "t3"), ("vout_mean",))
+
+
+def test_a_missing_figure_is_never_within():
+    found = figures_of()
+    del found["core_cal_t3_diff_mv"]
+    assert not tolerance.allowed(tolerance.effects(found, "t3"), ("vout_mean",))
+
+
+# CLOSED-LOOP SPREAD
+DECK = """* regulation
+.param ten=0.1u
+.control
+save vout vin
+tran 0.25n $&tstop 0 1n
+rusage time
+.endc
+"""
+
+
+def test_spread_deck_sets_the_tolerance_and_the_enable_time():
+    text = tolerance.spread_deck(DECK, 7, 103)
+    assert ".param ten=103n" in text and ".param ten=0.1u" not in text
+    lines = text.splitlines()
+    assert lines[lines.index("tran 0.25n $&tstop 0 1n") - 1] == "set xtrtol=7"
+    assert "save vout vin en" in lines
+    assert any(line.startswith("meas tran en_rise when v(en)") for line in lines)
+
+
+def test_a_deck_without_its_enable_time_fails():
+    with pytest.raises(ToleranceError, match="one expected"):
+        tolerance.spread_deck(DECK.replace(".param ten=0.1u\n", ""), 7, 103)

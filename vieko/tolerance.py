@@ -363,6 +363,15 @@ def allowed(worst, rows):
     return True
 
 
+def corner_order(name):
+    return records.CORNERS.index(name) if name in records.CORNERS else len(records.CORNERS)
+
+
+def spoken(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def number(value, digits=4, sign=False):
     if value is None:
         return "-"
@@ -446,8 +455,7 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
              "quantised. Its change is given in mV of VOUT through the reference's local slope. Calibration "
              "counts VREF on the same ring in the same run, so the change after calibration is the change "
              "at each level less the change at 0.80 V.", ""]
-    for corner in sorted(corners, key=lambda name: records.CORNERS.index(name)
-                         if name in records.CORNERS else len(records.CORNERS)):
+    for corner in sorted(corners, key=corner_order):
         found, failures = corners[corner]
         lines += [f"### {corner}", "", *corner_table(found), ""]
         if failures:
@@ -459,7 +467,8 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
               "points of the pieces, taken as follows:", "",
               "- the mean VOUT rows take the count's change after calibration, because their runs calibrate "
               "on VREF with the same ring;",
-              "- the drift row takes the count's change itself, because its code comes from another deck;",
+              "- the drift row takes the count's change itself, because its code comes from the core's own "
+              "deck, which holds no XSPICE device and so runs at trtol 7 with 20 and 50 ps steps;",
               "- ripple takes the largest change of one packet on 10.4 nF;",
               "- droop takes that and the count's change after calibration;",
               f"- efficiency takes the relative change of packet charge over input energy, times "
@@ -469,7 +478,8 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
               "- CN and the thick-oxide voltage take their own changes.", ""]
     settings = [name for name, _, _ in SETTINGS[1:]]
     worst = {name: worst_effects(corners, name) for name in settings}
-    lines += ["| Row | Limit | Worst | Margin | A tenth | " + " | ".join(SETTING_NAMES[name] for name in settings) + " |",
+    lines += ["The last three columns give the shift in the margin's unit.", "",
+              "| Row | Limit | Worst | Margin | A tenth | " + " | ".join(SETTING_NAMES[name] for name in settings) + " |",
               "|---" * (5 + len(settings)) + "|"]
     for row, limit, figure, margin, unit, part in MARGINS:
         shifts = " | ".join(number(worst[name][part], 3) for name in settings)
@@ -478,25 +488,34 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
     lines += ["", "## Benches", ""]
     table = ["| Bench | Rows | " + " | ".join(SETTING_NAMES[name] for name in settings) + " |",
              "|---" * (2 + len(settings)) + "|"]
-    loosest = {}
+    verdicts = {}
     for bench, rows in BENCH_ROWS:
-        verdicts = {name: allowed(worst[name], rows) for name in settings}
+        verdicts[bench] = {name: allowed(worst[name], rows) for name in settings}
         table.append(f"| {bench} | {', '.join(rows)} | "
-                     + " | ".join("allowed" if verdicts[name] else "no" for name in settings) + " |")
-        loosest[bench] = next((name for name in ("t7", "t3") if verdicts[name]), None)
-    lines += table + [""]
-    for tolerance in ("t7", "t3"):
-        benches = [bench for bench, name in loosest.items() if name == tolerance]
+                     + " | ".join("within" if verdicts[bench][name] else "beyond" for name in settings) + " |")
+    lines += ["A bench's column reads within where every figure that bears on its rows, and on CN and the "
+              "thick-oxide voltage, moves by less than a tenth of the row's margin.", "", *table, ""]
+    verdict_sentences, notes = [], []
+    for name in ("t7", "t3"):
+        benches = [bench for bench, verdict in verdicts.items()
+                   if verdict[name] and not (name == "t3" and verdict["t7"])]
         if benches:
-            lines.append(f"The pieces allow {SETTING_NAMES[tolerance]} on the {', '.join(benches)} "
-                         f"bench{'es' if len(benches) > 1 else ''}.")
-    kept = [bench for bench, name in loosest.items() if name not in ("t3", "t7")]
+            verdict_sentences.append(f"The pieces allow {SETTING_NAMES[name]} on the {spoken(benches)} "
+                                     f"bench{'es' if len(benches) > 1 else ''}.")
+    kept = [bench for bench, verdict in verdicts.items() if not (verdict["t3"] or verdict["t7"])]
     if kept:
-        lines.append(f"The {', '.join(kept)} bench{'es keep' if len(kept) > 1 else ' keeps'} trtol 1, because "
-                     "a figure of the pieces moves by a tenth of a row's margin or more at trtol 3.")
-    lines += ["Start-up, start-up with late VIN, power-up and brown-out keep trtol 1 whatever the pieces "
-              "show, because their CN dip and thick-oxide peak are sub-nanosecond extremes. The pieces ran at "
-              f"{', '.join(sorted(corners))} only.", ""]
+        verdict_sentences.append(f"The {spoken(kept)} bench{'es keep' if len(kept) > 1 else ' keeps'} trtol 1.")
+    verdict_sentences.append("Start-up, start-up with late VIN, power-up and brown-out keep trtol 1 whatever the "
+                             "pieces show, because their CN dip and thick-oxide peak are sub-nanosecond extremes.")
+    today = [bench for bench, verdict in verdicts.items() if not verdict["t1"]]
+    if today:
+        notes.append(f"Note that trtol 1 at the benches' own step already moves the figures of the {spoken(today)} "
+                     f"bench{'es' if len(today) > 1 else ''} by a tenth of a margin or more against the reference.")
+    notes.append("A load or line step that starts from a code summed by a calibration run in another deck must "
+                 "run both decks at the same setting, because the count's change itself then reaches VOUT "
+                 f"({number(worst['t7']['core_raw'], 3)} mV at trtol 7).")
+    notes.append(f"The pieces ran at {spoken(sorted(corners, key=corner_order))} only.")
+    lines += [" ".join(verdict_sentences), "", " ".join(notes), ""]
     if spread is not None:
         lines += spread_section(spread, spread_made_at or made_at or records.commit())
     return "\n".join(lines) + "\n"
