@@ -384,8 +384,8 @@ for _vin in STAGE_VIN:
     PAGE_ROWS += [
         (f"Packet charge per toggle, {_volts} (pC)", f"stage_q_{_label}_{{}}_pc", f"stage_q_{_label}_{{}}_diff_pc"),
         (f"Largest change of one packet, {_volts} (pC)", None, f"stage_qtoggle_{_label}_{{}}_diff_pc"),
-        (f"Lowest CN, {_volts} (V; change in mV)", f"stage_cn_{_label}_{{}}_v", f"stage_cn_{_label}_{{}}_diff_mv"),
-        (f"Highest thick-oxide voltage, {_volts} (V; change in mV)", f"stage_hv_{_label}_{{}}_v",
+        (f"Lowest CN, {_volts} (V, change in mV)", f"stage_cn_{_label}_{{}}_v", f"stage_cn_{_label}_{{}}_diff_mv"),
+        (f"Highest thick-oxide voltage, {_volts} (V, change in mV)", f"stage_hv_{_label}_{{}}_v",
          f"stage_hv_{_label}_{{}}_diff_mv"),
         (f"VIN energy per toggle, {_volts} (pJ)", f"stage_evin_{_label}_{{}}_pj", f"stage_evin_{_label}_{{}}_diff_pj"),
         (f"VDD energy per toggle, {_volts} (pJ)", f"stage_evdd_{_label}_{{}}_pj", f"stage_evdd_{_label}_{{}}_diff_pj"),
@@ -437,11 +437,11 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
              "by a cycle and two runs then follow different sequences. We therefore run two open-loop pieces "
              "of the converter, where one run is deterministic, each with the converter's own bridges so that "
              "the override means the same as in the converter:", "",
-             "- the power stage with its shifters, drivers and non-overlap, VIN through the converter's "
+             "- The power stage with its shifters, drivers and non-overlap, VIN through the converter's "
              "package, VOUT held at 0.8 V through 0.1 ohm, toggled by a fixed PHASE pattern from a digital "
              "source through a dac_bridge and the kit inverter (20, 40, 80 and 150 ns spacings, each "
-             "series to parallel and parallel to series), at VIN 2.0 and 3.0 V (benches/tolerance_stage.sp);",
-             "- the extracted sensor core (sense_mux and ring) with VOUT held at 0.78, 0.80, 0.82 and 0.84 V, "
+             "series to parallel and parallel to series), at VIN 2.0 and 3.0 V (benches/tolerance_stage.sp).",
+             "- The extracted sensor core (sense_mux and ring) with VOUT held at 0.78, 0.80, 0.82 and 0.84 V, "
              "its ring counted through the kit inverter and the adc_bridge as in the converter, both edges, "
              "over ten windows of eight 50 MHz cycles (benches/tolerance_core.sp).", "",
              "Each piece runs with trtol 1 and a 0.1 ns maximum step (the reference), then with trtol 1, 3 "
@@ -465,16 +465,16 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
               "A row's figure may move by less than a tenth of its margin. The worst figures are those of the "
               "sign-off at commit 4af375c. The shift of each row is the largest over both corners and all "
               "points of the pieces, taken as follows:", "",
-              "- the mean VOUT rows take the count's change after calibration, because their runs calibrate "
-              "on VREF with the same ring;",
-              "- the drift row takes the count's change itself, because its code comes from the core's own "
-              "deck, which holds no XSPICE device and so runs at trtol 7 with 20 and 50 ps steps;",
-              "- ripple takes the largest change of one packet on 10.4 nF;",
-              "- droop takes that and the count's change after calibration;",
-              f"- efficiency takes the relative change of packet charge over input energy, times "
-              f"{EFFICIENCY_WORST:g} %;",
-              f"- light-load power takes the relative change of input energy per toggle, times "
-              f"{LIGHT_LOAD_WORST:g} mW;",
+              "- The mean VOUT rows take the count's change after calibration, because their runs calibrate "
+              "on VREF with the same ring.",
+              "- The drift row takes the count's change itself, because its code comes from the core's own "
+              "deck, which holds no XSPICE device and so runs at trtol 7 with 20 and 50 ps steps.",
+              "- Ripple takes the largest change of one packet on 10.4 nF.",
+              "- Droop takes that and the count's change after calibration.",
+              f"- Efficiency takes the relative change of packet charge over input energy, times "
+              f"{EFFICIENCY_WORST:g} %.",
+              f"- Light-load power takes the relative change of input energy per toggle, times "
+              f"{LIGHT_LOAD_WORST:g} mW.",
               "- CN and the thick-oxide voltage take their own changes.", ""]
     settings = [name for name, _, _ in SETTINGS[1:]]
     worst = {name: worst_effects(corners, name) for name in settings}
@@ -614,6 +614,23 @@ def write_spread(folder):
     print(" ".join(spread_name(tolerance, en_ns) for tolerance in SPREAD_TOLERANCES for en_ns in SPREAD_EN_NS))
 
 
+# The post prints the bench's figures and the deck's own log the EN edge
+def spread_figures(bench_folder):
+    folders = sorted(path for path in Path(bench_folder).glob("*") if path.is_dir())
+    if len(folders) != 1:
+        return {}, [f"{len(folders)} run folders, one expected"]
+    found, failures = {}, []
+    for name in ("run.log", "post.log"):
+        try:
+            text = (folders[0] / name).read_text(errors="replace")
+        except OSError as error:
+            failures.append(f"{name}: cannot read ({error.strerror or error})")
+            continue
+        found.update({key: float(value) for key, value in FIGURE.findall(text)})
+        failures += records.FAIL.findall(text)
+    return found, failures
+
+
 def spread_section(out, made_at):
     lines = ["## Closed-loop spread", "",
              "The regulation deck at tt, VIN 2.0 V and 4 mA ran three times at each setting with EN at 100, "
@@ -621,30 +638,37 @@ def spread_section(out, made_at):
              f"{made_at} (folder {out}). The EN edge is "
              "measured in each run. All three edges come before the same CLK edge at 110 ns, so the logic "
              "sees the same sequence, and the runs differ only by where the solver's steps fall.", "",
-             "| Run | trtol | EN (ns) | " + " | ".join(label for _, label, _ in SPREAD_FIGURES) + " |",
-             "|---" * (3 + len(SPREAD_FIGURES)) + "|"]
+             "| Run | trtol | EN (ns) | " + " | ".join(label for _, label, _ in SPREAD_FIGURES) + " | Failures |",
+             "|---" * (4 + len(SPREAD_FIGURES)) + "|"]
     groups = {}
     for tolerance in SPREAD_TOLERANCES:
         for en_ns in SPREAD_EN_NS:
             name = spread_name(tolerance, en_ns)
-            try:
-                points = records.runs(out, name)
-            except records.RecordError:
-                points = []
-            found, failures = (points[0][2], points[0][3]) if len(points) == 1 else ({}, ["no run"])
+            found, failures = spread_figures(Path(out) / "spec" / name)
             groups.setdefault(tolerance, []).append(found)
             cells = " | ".join(number(found.get(figure), digits) for figure, _, digits in SPREAD_FIGURES)
-            lines.append(f"| {name} | {tolerance} | {number(found.get(EN_FIGURE), 4)} | {cells} |")
-            if failures:
-                lines[-1] = lines[-1][:-1] + f" {'; '.join(failures)} |"
-    lines += ["", "| trtol | " + " | ".join(f"{label} spread" for _, label, _ in SPREAD_FIGURES) + " |",
+            lines.append(f"| {name} | {tolerance} | {number(found.get(EN_FIGURE), 4)} | {cells} | "
+                         f"{'; '.join(failures) or 'none'} |")
+    lines += ["", "Each cell gives the lowest and highest of the three runs and, in parentheses, their spread.", "",
+              "| trtol | " + " | ".join(label for _, label, _ in SPREAD_FIGURES) + " |",
               "|---" * (1 + len(SPREAD_FIGURES)) + "|"]
+    spreads = {}
     for tolerance, found in groups.items():
         cells = []
         for figure, _, digits in SPREAD_FIGURES:
             values = [item[figure] for item in found if figure in item]
-            cells.append(number(max(values) - min(values), 3) if len(values) == len(found) else "-")
+            if len(values) == len(found):
+                spreads[tolerance, figure] = max(values) - min(values)
+                cells.append(f"{number(min(values), digits)} to {number(max(values), digits)} "
+                             f"({number(max(values) - min(values), 3)})")
+            else:
+                cells.append("-")
         lines.append(f"| {tolerance} | {' | '.join(cells)} |")
+    first = SPREAD_TOLERANCES[0]
+    if (first, "vout_mean_v") in spreads and (first, "ripple_mv") in spreads:
+        lines += ["", f"The runs at trtol {first} alone spread by {number(1e3 * spreads[first, 'vout_mean_v'], 3)} mV "
+                  f"in mean VOUT and {number(spreads[first, 'ripple_mv'], 3)} mV in ripple, so a closed-loop "
+                  "figure moves by that much with no change of setting."]
     return lines + [""]
 
 
