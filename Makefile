@@ -167,17 +167,17 @@ losses: rtl venv $(GDS)
 # tolerance_spread first adds the closed-loop spread of the regulation deck's copies to it.
 TOLERANCE_SPREAD := build/tolerance_spread
 tolerance: rtl venv $(GDS)
-	$(SIGNOFF) sim $(CONFIG) tolerance --corner tt,fast -j 2 --out build/tolerance
 	git rev-parse --short HEAD > build/tolerance.made_at
+	$(SIGNOFF) sim $(CONFIG) tolerance --corner tt,fast -j 2 --out build/tolerance
 	$(PYTHON) -m vieko.tolerance page build/tolerance --command "make tolerance" --made-at "$$(cat build/tolerance.made_at)" \
 	  $(if $(wildcard $(TOLERANCE_SPREAD).made_at),--spread $(TOLERANCE_SPREAD)/runs \
 	  --spread-made-at "$$(cat $(TOLERANCE_SPREAD).made_at)") > doc/tolerance.md
 
 tolerance_spread: rtl venv $(GDS)
 	$(PYTHON) -m vieko.tolerance spread $(TOLERANCE_SPREAD) > $(TOLERANCE_SPREAD).benches
+	git rev-parse --short HEAD > $(TOLERANCE_SPREAD).made_at
 	$(SIGNOFF) sim $(TOLERANCE_SPREAD)/spread.toml $$(cat $(TOLERANCE_SPREAD).benches) --corner tt \
 	  --at vin=2.0 --at iload=0.004 -j 2 --out $(TOLERANCE_SPREAD)/runs || true
-	git rev-parse --short HEAD > $(TOLERANCE_SPREAD).made_at
 
 # DATASHEET
 # A sign-off run, where there is one, first refreshes the committed records of its values and

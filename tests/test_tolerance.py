@@ -135,8 +135,8 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
 
 
 # PAGE
-def figures_of(core_cal=0.5, packet=0.1, cn=0.2, hv=0.3):
-    found = {"core_rate_t3_diff_mv": -4.0, "core_cal_t3_diff_mv": core_cal, "stage_qtoggle_t3_diff_pc": packet,
+def figures_of(core_raw=-1.0, packet=0.1, cn=0.2, hv=0.3):
+    found = {"core_rate_t3_diff_mv": core_raw, "core_cal_t3_diff_mv": 0.5, "stage_qtoggle_t3_diff_pc": packet,
              "stage_cn_t3_diff_mv": cn, "stage_hv_t3_diff_mv": hv}
     for label in ("vin2", "vin3"):
         for name in ("ref", "t3"):
@@ -150,7 +150,7 @@ def test_effects_take_each_row_in_its_own_unit():
     found = figures_of()
     found["stage_q_vin2_t3_pc"] = 151.5
     shifts = tolerance.effects(found, "t3")
-    assert shifts["core_raw"] == pytest.approx(4.0)
+    assert shifts["core_raw"] == pytest.approx(1.0)
     assert shifts["core_cal"] == pytest.approx(0.5)
     assert shifts["packet"] == pytest.approx(0.1e-12 / 10.4e-9 * 1e3)
     assert shifts["efficiency"] == pytest.approx(tolerance.EFFICIENCY_WORST * 0.01)
@@ -159,13 +159,13 @@ def test_effects_take_each_row_in_its_own_unit():
 
 def test_a_bench_is_within_only_below_a_tenth_of_every_margin():
     assert tolerance.allowed(tolerance.effects(figures_of(), "t3"), ("vout_mean", "ripple"))
-    assert not tolerance.allowed(tolerance.effects(figures_of(core_cal=3.4), "t3"), ("vout_mean",))
+    assert not tolerance.allowed(tolerance.effects(figures_of(core_raw=-3.4), "t3"), ("vout_mean",))
     assert not tolerance.allowed(tolerance.effects(figures_of(hv=-12.5), "t3"), ("vout_mean",))
 
 
 def test_a_missing_figure_is_never_within():
     found = figures_of()
-    del found["core_cal_t3_diff_mv"]
+    del found["core_rate_t3_diff_mv"]
     assert not tolerance.allowed(tolerance.effects(found, "t3"), ("vout_mean",))
 
 

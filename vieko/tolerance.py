@@ -23,7 +23,6 @@ STAGE_COLUMNS = ("time", "phase", "vin", "vdd", "cp", "cn", "iout", "ivin", "ivd
 CORE_COLUMNS = ("time", "ring_count", "vring", "vdd")
 WINDOW_START = 110e-9           # s, a CLK edge 90 ns after the ring starts
 WINDOWS = 10
-VOUT_HELD = 0.8                 # V, in the stage deck
 CALIBRATION_VRING = 0.80        # V, the core's point nearest VREF
 
 NUMBER = r"[-+0-9.eE]+"
@@ -251,16 +250,16 @@ def bench(directory, header, netlist, vdd):
 # 4af375c (the committed records, or the plan's figure where no record holds it), its margin in
 # its own unit, and what of the pieces moves it
 MARGINS = (
-    ("vout_mean", "0.76 to 0.84 V", "0.793 to 0.805 V", 33.0, "mV", "core_cal"),
+    ("vout_mean", "0.76 to 0.84 V", "0.793 to 0.805 V", 33.0, "mV", "core_raw"),
     ("ripple", "at most 80 mV", "65.6 mV (fast, VIN 3.0 V, 4 mA)", 14.4, "mV", "packet"),
     ("efficiency", "at least 55 %", "56.4 % (fast_hot, VIN 2.0 V, 4 mA)", 1.4, "points", "efficiency"),
     ("droop", "at most 150 mV", "112.5 mV (slow, VIN 3.0 V)", 37.5, "mV", "droop"),
-    ("linestep means", "0.76 to 0.84 V", "0.7613 V (slow, VIN falling, 4 mA)", 1.3, "mV", "core_cal"),
+    ("linestep means", "0.76 to 0.84 V", "0.7613 V (slow, VIN falling, 4 mA)", 1.3, "mV", "core_raw"),
     ("light_load_power", "at most 1.0 mW", "0.654 mW (tt, VIN 2.4 V, 0.1 mA)", 0.346, "mW", "light_load"),
-    ("typical_run", "at most 40 mV", "10.9 mV (tt, VIN 2.4 V, 3 mA)", 29.1, "mV", "core_cal"),
-    ("handover_step", "-5 to 5 mV", "0.99 mV (tt, VIN 2.4 V, 3 mA)", 4.0, "mV", "core_cal"),
+    ("typical_run", "at most 40 mV", "10.9 mV (tt, VIN 2.4 V, 3 mA)", 29.1, "mV", "core_raw"),
+    ("handover_step", "-5 to 5 mV", "0.99 mV (tt, VIN 2.4 V, 3 mA)", 4.0, "mV", "core_raw"),
     ("drift_after", "0.79 to 0.81 V", "0.7963 V (slow)", 6.3, "mV", "core_raw"),
-    ("model_agreement", "-15 to 15 mV", "5.1 mV (slow, VIN 2.4 V, 3 mA)", 9.9, "mV", "core_cal"),
+    ("model_agreement", "-15 to 15 mV", "5.1 mV (slow, VIN 2.4 V, 3 mA)", 9.9, "mV", "core_raw"),
     ("CN", "at least -0.3 V", "-0.204 V (start-up, slow, VIN 3.0 V)", 96.0, "mV", "cn"),
     ("thick-oxide voltage", "at most 3.3 V", "3.18 V", 120.0, "mV", "hv"),
 )
@@ -338,7 +337,7 @@ def effects(found, name):
     return {"core_raw": None if core_raw is None else abs(core_raw),
             "core_cal": None if core_cal is None else abs(core_cal),
             "packet": packet_mv,
-            "droop": None if packet_mv is None or core_cal is None else packet_mv + abs(core_cal),
+            "droop": None if packet_mv is None or core_raw is None else packet_mv + abs(core_raw),
             "efficiency": None if efficiency is None else EFFICIENCY_WORST * efficiency,
             "light_load": None if energy is None else LIGHT_LOAD_WORST * energy,
             "cn": None if cn is None else abs(cn),
@@ -465,12 +464,12 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
               "A row's figure may move by less than a tenth of its margin. The worst figures are those of the "
               "sign-off at commit 4af375c. The shift of each row is the largest over both corners and all "
               "points of the pieces, taken as follows:", "",
-              "- The mean VOUT rows take the count's change after calibration, because their runs calibrate "
-              "on VREF with the same ring.",
-              "- The drift row takes the count's change itself, because its code comes from the core's own "
-              "deck, which holds no XSPICE device and so runs at trtol 7 with 20 and 50 ps steps.",
+              "- Every row on VOUT's level takes the count's change itself. The regulation runs calibrate on "
+              "VREF with the same ring, but the closed-loop spread below shows that calibration does not "
+              "cancel the change. The drift bench's code comes from the core's own deck, which holds no "
+              "XSPICE device and so runs at trtol 7 with 20 and 50 ps steps.",
               "- Ripple takes the largest change of one packet on 10.4 nF.",
-              "- Droop takes that and the count's change after calibration.",
+              "- Droop takes that and the count's change.",
               f"- Efficiency takes the relative change of packet charge over input energy, times "
               f"{EFFICIENCY_WORST:g} %.",
               f"- Light-load power takes the relative change of input energy per toggle, times "
@@ -664,11 +663,18 @@ def spread_section(out, made_at):
             else:
                 cells.append("-")
         lines.append(f"| {tolerance} | {' | '.join(cells)} |")
-    first = SPREAD_TOLERANCES[0]
-    if (first, "vout_mean_v") in spreads and (first, "ripple_mv") in spreads:
+    first, last = SPREAD_TOLERANCES[0], SPREAD_TOLERANCES[-1]
+    if all((tolerance, figure) in spreads for tolerance in (first, last) for figure in ("vout_mean_v", "ripple_mv")):
+        def shift(figure):
+            return np.mean([item[figure] for item in groups[last]]) - np.mean([item[figure] for item in groups[first]])
+
         lines += ["", f"The runs at trtol {first} alone spread by {number(1e3 * spreads[first, 'vout_mean_v'], 3)} mV "
-                  f"in mean VOUT and {number(spreads[first, 'ripple_mv'], 3)} mV in ripple, so a closed-loop "
-                  "figure moves by that much with no change of setting."]
+                  f"in mean VOUT and {number(spreads[first, 'ripple_mv'], 3)} mV in ripple, so a closed-loop figure "
+                  f"moves by that much with no change of setting. The mean of the three runs at trtol {last} lies "
+                  f"{number(1e3 * shift('vout_mean_v'), 3, sign=True)} mV from that at trtol {first} in mean VOUT, "
+                  f"{number(shift('ripple_mv'), 3, sign=True)} mV in ripple and "
+                  f"{number(shift('efficiency_pct'), 3, sign=True)} points in efficiency, and takes "
+                  f"{number(shift('cpu_s'), 3, sign=True)} s of CPU."]
     return lines + [""]
 
 
