@@ -18,7 +18,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CORE := sense_mux ring
 GDS := $(CORE:%=build/gds/%.gds)
 
-.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings starts losses tolerance tolerance_spread datasheet logic flow model clean
+.PHONY: all venv rtl test typ signoff layout pex corners corners_table mc crossings starts losses tolerance tolerance_spread cpu datasheet logic flow model clean
 
 all: rtl layout
 
@@ -177,7 +177,15 @@ tolerance_spread: rtl venv $(GDS)
 	$(PYTHON) -m vieko.tolerance spread $(TOLERANCE_SPREAD) > $(TOLERANCE_SPREAD).benches
 	git rev-parse --short HEAD > $(TOLERANCE_SPREAD).made_at
 	$(SIGNOFF) sim $(TOLERANCE_SPREAD)/spread.toml $$(cat $(TOLERANCE_SPREAD).benches) --corner tt \
-	  --at vin=2.0 --at iload=0.004 -j 2 --out $(TOLERANCE_SPREAD)/runs || true
+	  --at vin=2.0 --at iload=0.004 -j $(JOBS) --out $(TOLERANCE_SPREAD)/runs || true
+
+# CPU BY BENCH
+# Every run's CPU in the last sign-off of both configurations; SIGNOFF_MADE_AT names its commit
+# where not the checkout's
+cpu: venv
+	$(PYTHON) -m vieko.records cpu $(SIGNOFF_RUN) $(SIGNOFF_CORE_RUN) --command "signoff run" \
+	  $(if $(SIGNOFF_MADE_AT),--made-at $(SIGNOFF_MADE_AT)) > doc/cpu.md.new
+	mv doc/cpu.md.new doc/cpu.md
 
 # DATASHEET
 # A sign-off run, where there is one, first refreshes the committed records of its values and

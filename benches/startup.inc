@@ -13,12 +13,12 @@ Cready ready_seen 0 1p
 .control
 save vout vin vdd ready ready_seen now xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring vin_src vdd_src vvin#branch vvdd#branch
 
-* READY needs the count's 1.5 us mean within two counts, so the run ends 2 us after it
-* rises, or at 12.1 us if it never does
+* READY is held once set, so the run ends 1 us after it rises, or at 12.1 us if it never does;
+* the last centred 1.5 us mean of VOUT then lies past READY
 stop when v(ready_seen) > 0.6
 tran 0.25n 12.1u 0 1n
 let t_ready = v(now)[length(v(now)) - 1]
-let t_end = t_ready + 2u
+let t_end = t_ready + 1u
 delete all
 stop when v(now) > $&t_end
 resume

@@ -344,3 +344,79 @@ follows and stands on the pending list.
        solver 1 Tohm from every node.
      - ``make starts`` (every process, both VDD ends, three temperatures); tt at -40 C and
        125 C in ``make crossings``
+
+Fifth reading
+-------------
+
+The twin-core converter as landed was run at the points of its own sign-off, and the cost of
+each run was counted. The findings below name what covers them; those that this work leaves
+open say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The mean row had no value at slow_cold, VIN 3.0 V, 0.5 mA: every run held core B's
+       first slot at READY, the window of whole toggle periods lay behind the handover, and
+       its halves read 5.06 mV apart against 5 mV.
+     - high
+     - Every bench that does not judge a handover gives the logic a slot timer one whole
+       recalibration period after PWR_EN, past the end of its run. The regulation run also
+       starts the flying capacitor at its parallel-state voltage, so no packet lands at
+       PWR_EN. The window and its 5 mV check are unchanged.
+     - vout_mean at all sixteen points in ``signoff run``; off the pending list
+   * - 41
+     - CI took 5454 s on 8 cores and the longest run 1113 CPU s.
+     - high
+     - Slots only where a bench judges them, the start-up run ending 1 us after READY (READY
+       is held once set), the light-load run at trtol 7, and a table of every run's CPU from
+       the sign-off (``make cpu``). CI prints its wall time and the CPU of what it started.
+       The other benches keep trtol 1 (finding 42), so the 60-minute aim and the 8-minute run
+       are not reached; both stand on the pending list with their figures.
+     - the CPU by bench page; ``.ci/run``'s last lines; pending longest_run
+   * - 42
+     - Every converter run integrates at trtol 1 because of the XSPICE devices.
+     - medium
+     - The open-loop pieces (the power path toggled by a fixed PHASE pattern, the drawn
+       sensor core counted through its bridge) were run at trtol 1, 3 and 7 against trtol 1
+       with a 0.1 ns step at tt and fast. The ring's count moves by 2.1, 4.1 and 11 mV of
+       VOUT, and the closed-loop regulation at trtol 7 sits 8.3 mV above trtol 1, so
+       calibration does not cancel it. Only the light-load bench moves by less than a tenth of
+       its margin and takes trtol 7.
+     - the Integration tolerance page (``make tolerance``, ``make tolerance_spread``)
+   * - 45
+     - The light-load mean at slow, VIN 2.0 V sits near 0.777 V for the first microseconds
+       after PWR_EN, below its later level.
+     - low
+     - The window is the last whole toggle periods of the run, and the run starts the
+       flying capacitor at its parallel-state voltage. A 15 us run at slow, VIN 2.0 V,
+       0.5 mA read 0.5 us means rising from 0.780 V at 4 us to 0.791 V at 7.5 us and
+       0.794 V from 10 us on; the 7.5 us run's halves read 2.15 mV apart (trtol 7).
+     - vout_mean at 0.5 mA with its halves check
+   * - 46
+     - Stored codes save about an eighth of three benches, too little for 45 minutes.
+     - high
+     - The load and line steps were built once on a stored code summed by a calibration run
+       of core A and the logic in the same command. Nothing toggles before PWR_EN, so the
+       skipped microsecond held few time points, and four runs took 2144 CPU s against
+       2218 s, 3 % less. The benches keep their full calibration.
+     - the CPU by bench page
+   * - 47
+     - A stored code in the regulation bench would take the row off its path.
+     - medium
+     - The regulation bench and the model's transistor run keep the real start-up
+       calibration.
+     - vout_mean; model_agreement
+   * - 48
+     - A single pair of closed-loop runs cannot validate a looser trtol.
+     - medium
+     - The setting is judged on the open-loop pieces, and the closed loop is compared as the
+       spread of three runs per setting with EN 3 ns apart (regulation at tt, VIN 2.0 V,
+       4 mA). Start-up and power-up keep trtol 1.
+     - the Integration tolerance page

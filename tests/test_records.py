@@ -139,3 +139,40 @@ def test_same_point_written_two_ways_is_one_point(tmp_path):
     make_run(tmp_path / "again", "linestep", "fast_iload_0.004_vin_dir_1.0", "mean_max_v = 0.82\n")
     points = records.runs([tmp_path / "signoff", tmp_path / "again"], "linestep")
     assert [figures["mean_max_v"] for _, _, figures, _ in points] == [0.82]
+
+
+# CPU BY BENCH
+def test_cpu_page_sums_benches_and_ranks_runs(tmp_path):
+    for name, cpu in (("tt_vin_2.0", 100.0), ("fast_vin_3.0", 300.0)):
+        folder = make_run(tmp_path, "regulation", name, f"vout_mean_v = 0.8\ncpu_s = {cpu}\n")
+        (folder / "run.log").write_text("Total analysis time (seconds) = 1\n")
+    make_run(tmp_path, "sensor", "tt", "const.lsb_mv = 6.0\nTotal analysis time (seconds) = 20\n"
+             "Total analysis time (seconds) = 30\n", "run.log")
+    make_run(tmp_path / "faults" / "slip", "stage", "tt", "CPU 7.5 s, wall 9.0 s\ncfly_nf = 0.4\n", "run.log")
+    make_run(tmp_path, "drift", "slow", "vout_after_v = 0.8\ncpu_s = 40\n", "command.log")
+    page = records.cpu_page(tmp_path, "make", made_at="abc1234", longest=2)
+    assert "| drift | 1 | 40 | 40 | slow |" in page
+    assert "| regulation | 2 | 400 | 300 | fast_vin_3.0 |" in page
+    assert "| sensor | 1 | 50 | 50 | tt |" in page
+    assert "| stage (faults slip) | 1 | 7.5 | 7.5 | tt |" in page
+    assert page.index("| regulation |") < page.index("| sensor |") < page.index("| stage (faults slip) |")
+    assert "CPU of the timed runs: 498 s." in page
+    assert page.endswith("- regulation at fast_vin_3.0: 300 s\n- regulation at tt_vin_2.0: 100 s\n")
+
+
+def test_cpu_page_marks_an_untimed_run(tmp_path):
+    make_run(tmp_path, "flow", "tt", "setup_slack_ns = 0.4\n", "run.log")
+    page = records.cpu_page(tmp_path, "make", made_at="abc1234")
+    assert "| flow | 1 (1 untimed) | - | - | - |" in page
+    assert "Runs: 1, of which 1 untimed." in page
+
+
+def test_cpu_page_without_runs_fails(tmp_path):
+    with pytest.raises(RecordError):
+        records.cpu_page(tmp_path, "make")
+
+
+def test_garbled_cpu_time_fails(tmp_path):
+    make_run(tmp_path, "sensor", "tt", "const.lsb_mv = 6.0\nTotal analysis time (seconds) = 1.2.3\n", "run.log")
+    with pytest.raises(RecordError):
+        records.cpu_page(tmp_path, "make")

@@ -525,7 +525,7 @@ def page(out, command, made_at=None, spread=None, spread_made_at=None):
 # configuration of their own beside them
 REGULATION_DECK = ROOT / "benches" / "regulation.sp"
 LIMITS = ROOT / "signoff" / "vieko.limits.toml"
-SPREAD_TOLERANCES = (1, 7)
+SPREAD_TOLERANCES = (1, 3, 7)
 SPREAD_EN_NS = (100, 103, 106)
 SPREAD_FIGURES = (("vout_mean_v", "Mean VOUT (V)", 4), ("ripple_mv", "Ripple (mV)", 3),
                   ("efficiency_pct", "Efficiency (%)", 3), ("cpu_s", "CPU (s)", 4))
@@ -663,18 +663,24 @@ def spread_section(out, made_at):
             else:
                 cells.append("-")
         lines.append(f"| {tolerance} | {' | '.join(cells)} |")
-    first, last = SPREAD_TOLERANCES[0], SPREAD_TOLERANCES[-1]
-    if all((tolerance, figure) in spreads for tolerance in (first, last) for figure in ("vout_mean_v", "ripple_mv")):
-        def shift(figure):
-            return np.mean([item[figure] for item in groups[last]]) - np.mean([item[figure] for item in groups[first]])
-
+    first = SPREAD_TOLERANCES[0]
+    if all((first, figure) in spreads for figure in ("vout_mean_v", "ripple_mv")):
         lines += ["", f"The runs at trtol {first} alone spread by {number(1e3 * spreads[first, 'vout_mean_v'], 3)} mV "
                   f"in mean VOUT and {number(spreads[first, 'ripple_mv'], 3)} mV in ripple, so a closed-loop figure "
-                  f"moves by that much with no change of setting. The mean of the three runs at trtol {last} lies "
-                  f"{number(1e3 * shift('vout_mean_v'), 3, sign=True)} mV from that at trtol {first} in mean VOUT, "
-                  f"{number(shift('ripple_mv'), 3, sign=True)} mV in ripple and "
-                  f"{number(shift('efficiency_pct'), 3, sign=True)} points in efficiency, and takes "
-                  f"{number(shift('cpu_s'), 3, sign=True)} s of CPU."]
+                  f"moves by that much with no change of setting."]
+        for other in SPREAD_TOLERANCES[1:]:
+            if not all((other, figure) in spreads for figure in ("vout_mean_v", "ripple_mv")):
+                continue
+
+            def shift(figure):
+                return (np.mean([item[figure] for item in groups[other]])
+                        - np.mean([item[figure] for item in groups[first]]))
+
+            lines[-1] += (f" The mean of the three runs at trtol {other} lies "
+                          f"{number(1e3 * shift('vout_mean_v'), 3, sign=True)} mV from that at trtol {first} in "
+                          f"mean VOUT, {number(shift('ripple_mv'), 3, sign=True)} mV in ripple and "
+                          f"{number(shift('efficiency_pct'), 3, sign=True)} points in efficiency, and takes "
+                          f"{number(shift('cpu_s'), 3, sign=True)} s of CPU.")
     return lines + [""]
 
 

@@ -216,3 +216,8 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: with the clock trees counted and the second core's registers, the logic's estimate at fast_hot, VIN 2.0 V, 4 mA read 0.778 mW, and the efficiency 52.7 % (regulation, `signoff sim` at commit 1329230). Part of it was the measurement: VOUT ended the window of whole toggle periods 23 mV above where it began, and the 0.12 mW that went into the output capacitance counted as loss.
 - Fix: the start-up sequence, its rate and the READY sum are clocked only until READY, and the half packet only on its learning cycle; the clock-tree estimate switches the buffers behind a gate at that gate's enable duty. The logic then reads 0.605 mW there. The regulation measurement counts the energy stored in the 10.4 nF output over the window as output, as the light-load measurement already did. The same run reads 56.4 %.
+
+## Regulation window halves apart at slow_cold, VIN 3.0 V, 0.5 mA
+
+- Cause: with the twin cores every converter run held core B's first slot at READY, so the regulation window of whole toggle periods came after the first handover, and at 0.5 mA and VIN 3.0 V each half held one toggle period. The halves read -5.06 mV apart against the 5 mV limit of the window's own check, and the locked mean row had no value there (sign-off in .ci/run at commit 4af375c, mean 0.7991 V).
+- Fix: every bench that does not judge a handover gives the logic the slot timer by plusarg, so core B's first slot comes a whole recalibration period after PWR_EN, past the end of the run. The window and its check are unchanged. The same point then read halves 2.27 mV apart and a mean of 0.7956 V (`signoff sim ... regulation --corner slow_cold` at commit cef85d8 with trtol 7).
