@@ -18,6 +18,7 @@ save xdut.g1 xdut.g2 xdut.g3 xdut.g4
 let vdd_level = @vvdd[dc]
 alter @vvdd[pwl] = [ 0 $&vdd_level 3.5u $&vdd_level 3.8u 0 4.1u 0 4.4u $&vdd_level ]
 
+* trtol stays at 1 for the sub-nanosecond extremes of the supply edges
 tran 0.25n 5u 0 1n
 rusage time
 

@@ -16,6 +16,7 @@ Bload_a load_a 0 V = {iload} * 0.5 * (1 + tanh(40 * (v(xdut.pwr_en) - {vdd / 2})
 * 2.35 us after it, which the 1.5 us mean after the handover needs, with 0.8 us to settle.
 .control
 save vout xdut.phase xdut.pwr_en xdut.ring_en xdut.ring_en_b xdut.sel_b
+* trtol stays at 1: the row's margin is a few millivolts
 tran 0.25n 4.1u 0 1n
 rusage time
 let phase = v(xdut.phase)

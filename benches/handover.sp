@@ -15,6 +15,7 @@ Bload_a load_a 0 V = {iload} * 0.5 * (1 + tanh(40 * (v(xdut.pwr_en) - {vdd / 2})
 
 .control
 save vout vin vdd xdut.phase xdut.pwr_en xdut.ring_en xdut.xps.cp xdut.xps.cn xdut.vring
+* trtol stays at 1: the step's margin is a few millivolts
 tran 0.25n 6u 0 1n
 rusage time
 let phase = v(xdut.phase)

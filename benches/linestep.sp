@@ -26,6 +26,7 @@ save vout vin vdd ready xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.x
 * moving mean, and the run ends 3 us after the ramp, by when the mean has settled.
 alter @vvin[pwl] = [ 0 $&vin_start 4u $&vin_start 5u $&vin_stop ]
 
+* trtol stays at 1: the falling step's lowest mean lies 1.3 mV from its limit
 tran 0.25n 8u 0 1n
 rusage time
 

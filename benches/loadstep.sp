@@ -15,6 +15,7 @@ Bload_a load_a 0 V = v(profile) * 0.5 * (1 + tanh(40 * (v(xdut.pwr_en) - {vdd / 
 
 .control
 save vout vin vdd ready xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring vin_src vdd_src vvin#branch vvdd#branch
+* trtol stays at 1: at 3 the count's change exceeds a tenth of the droop row's margin
 tran 0.25n 8u 0 1n
 rusage time
 

@@ -27,6 +27,7 @@ let vdd_level = @vvdd[dc]
 alter @vvin[pwl] = [ 0 $&vin_level 1.8u $&vin_level 2u 0 3u 0 3.3u $&vin_level 4.6u $&vin_level 4.8u 0 5u 0 5.5u $&vin_level ]
 alter @vvdd[pwl] = [ 0 0 0.5u 0 1u $&vdd_level 1.5u $&vdd_level 1.6u 0 3.5u 0 3.8u $&vdd_level ]
 
+* trtol stays at 1 for the sub-nanosecond extremes of the supply edges
 tran 0.25n 6u 0 1n
 rusage time
 

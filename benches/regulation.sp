@@ -21,6 +21,8 @@ Bload_a load_a 0 V = {iload} * 0.5 * (1 + tanh(40 * (v(xdut.pwr_en) - {vdd / 2})
 
 .control
 save vout vin vdd ready xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring vin_src vdd_src vvin#branch vvdd#branch
+* trtol stays at the XSPICE default of 1: at 3 the ring's count moves by more than a tenth of the
+* mean row's margin on the open-loop pieces (Integration tolerance)
 tran 0.25n $&tstop 0 1n
 rusage time
 let phase = v(xdut.phase)

@@ -16,6 +16,7 @@ save vout vin vdd ready ready_seen now xdut.phase xdut.pwr_en xdut.sel iload xdu
 * READY is held once set, so the run ends 1 us after it rises, or at 12.1 us if it never does;
 * the last centred 1.5 us mean of VOUT then lies past READY
 stop when v(ready_seen) > 0.6
+* trtol stays at 1, because the CN dip and the thick-oxide peak are sub-nanosecond extremes
 tran 0.25n 12.1u 0 1n
 let t_ready = v(now)[length(v(now)) - 1]
 let t_end = t_ready + 1u

@@ -17,6 +17,7 @@ Vload_a load_a 0 PWL(0 {iload} 4.5u {iload} 4.51u 0.5m 9.5u 0.5m 9.51u 4m 12.5u 
 
 .control
 save vout vin vdd ready xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring xdut.ring vin_src vdd_src vvin#branch vvdd#branch
+* trtol stays at 1: at 3 the count's change exceeds a tenth of the row's margin
 tran 0.25n 15.5u 0 1n
 rusage time
 
