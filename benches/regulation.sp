@@ -12,12 +12,11 @@ Bload_a load_a 0 V = {iload} * 0.5 * (1 + tanh(40 * (v(xdut.pwr_en) - {vdd / 2})
 * light-load loop does not first unwind a 30 to 60 mV step.
 .ic v(vout)=0.8 v(xdut.xps.cp)=0.8 v(xdut.xps.cn)=0
 
-* At 0.5 mA and VIN 3.0 V one toggle period is up to 2.5 us (fast), and the window needs two
-* whole periods after 2.5 us of regulation, so light-load runs above VIN 2.5 V are 3 us longer.
-* At VIN 2.0 V a packet is a third of that, and 7.5 us holds many periods. From 1 mA up a toggle
-* comes every few cycles, the loop settles within a microsecond, and 6.5 us leave a window of
-* dozens of periods.
-.csparam tstop={iload < 1m ? (vin > 2.5 ? 10.5u : 7.5u) : 6.5u}
+* The window holds whole toggle periods over at least 3 us, so each half is a 1.5 us mean. At
+* 0.5 mA and VIN 3.0 V one toggle period is up to 2.5 us (fast), and at VIN 2.0 V the light-load
+* loop creeps up by about 10 mV over the first 8 us (slow), so light-load runs last 10.5 us. From
+* 1 mA up the loop settles within a microsecond and 6.5 us leave dozens of periods.
+.csparam tstop={iload < 1m ? 10.5u : 6.5u}
 
 .control
 save vout vin vdd ready xdut.phase xdut.pwr_en xdut.sel iload xdut.xps.cp xdut.xps.cn xdut.vring vin_src vdd_src vvin#branch vvdd#branch

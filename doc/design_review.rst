@@ -369,7 +369,8 @@ open say so.
      - Every bench that does not judge a handover gives the logic a slot timer one whole
        recalibration period after PWR_EN, past the end of its run. The regulation run also
        starts the flying capacitor at its parallel-state voltage, so no packet lands at
-       PWR_EN. The window and its 5 mV check are unchanged.
+       PWR_EN, and its window of whole toggle periods spans at least 3 us, so each half is a
+       1.5 us mean. The 5 mV check is unchanged.
      - vout_mean at all sixteen points in ``signoff run``; off the pending list
    * - 41
      - CI took 5454 s on 8 cores and the longest run 1113 CPU s.
@@ -394,10 +395,11 @@ open say so.
      - The light-load mean at slow, VIN 2.0 V sits near 0.777 V for the first microseconds
        after PWR_EN, below its later level.
      - low
-     - The window is the last whole toggle periods of the run, and the run starts the
-       flying capacitor at its parallel-state voltage. A 15 us run at slow, VIN 2.0 V,
-       0.5 mA read 0.5 us means rising from 0.780 V at 4 us to 0.791 V at 7.5 us and
-       0.794 V from 10 us on; the 7.5 us run's halves read 2.15 mV apart (trtol 7).
+     - The window is the last whole toggle periods of the run over at least 3 us, so each
+       half is a 1.5 us mean, and every light-load run lasts 10.5 us. A 15 us run at slow,
+       VIN 2.0 V, 0.5 mA (trtol 7) read 0.5 us means rising from 0.780 V at 4 us to
+       0.791 V at 7.5 us and 0.794 V from 10 us on; its halves read 5.14 mV apart on a
+       3 us window ending at 7.5 us and 1.28 mV on one ending at 11 us.
      - vout_mean at 0.5 mA with its halves check
    * - 46
      - Stored codes save about an eighth of three benches, too little for 45 minutes.

@@ -89,11 +89,11 @@ def test_regulation_end_to_end(with_logic):
     assert "estimate" in stderr
 
 
-# 10.4 nF from 0.8158 to 0.8190 V over [7.9, 9.5] us takes 0.0170 mW, counted as output
+# 10.4 nF from 0.8126 to 0.8190 V over [6.3, 9.5] us takes 0.0170 mW, counted as output
 def test_regulation_counts_the_stored_energy(with_logic):
     code, figures, stderr = run_post("regulation", with_logic("regulation_rising"))
     assert code == 0, stderr
-    stored = 0.5 * 10.4e-9 * (0.8190**2 - 0.8158**2) / 1.6e-6
+    stored = 0.5 * 10.4e-9 * (0.8190**2 - 0.8126**2) / 3.2e-6
     assert figures["stored_mw"] == pytest.approx(1e3 * stored, rel=1e-4)
     total = figures["pvin_mw"] + figures["pvdd_mw"] + figures["logic_mw"]
     assert figures["efficiency_pct"] == pytest.approx(100 * (figures["pout_mw"] + 1e3 * stored) / total, rel=1e-4)
@@ -131,7 +131,7 @@ def test_efficiency_adds_logic_to_the_rail(fixed_logic, capsys):
     code, figures, _ = main("regulation", "regulation", capsys)
     assert code == 0
     assert float(figures["efficiency_pct"]) == pytest.approx(100 * 3.2 / (4.0 + 0.4 + 0.4), rel=1e-5)
-    assert fixed_logic == [("logic.vcd", pytest.approx(7.9e-6), pytest.approx(9.5e-6), "tt")]
+    assert fixed_logic == [("logic.vcd", pytest.approx(6.3e-6), pytest.approx(9.5e-6), "tt")]
 
 
 def test_light_load_adds_logic(fixed_logic, capsys):
@@ -155,7 +155,7 @@ def test_failed_logic_estimate_fails(capsys):
     ("startup_ready_falls", "startup", "READY fell after rising"),
     ("startup_cn_low", "startup", "CN fell to -0.350 V"),
     ("startup_never_in_band", "startup", "VOUT never in band"),
-    ("regulation_drift", "regulation", "window halves differ by 8.00 mV"),
+    ("regulation_drift", "regulation", "window halves differ by 16.00 mV"),
     ("regulation_garbled", "regulation", "not a number"),
     ("powerup_no_cpu", "powerup", "no 'Total analysis time' line"),
     ("linestep_flat_vin", "linestep", "no line step"),

@@ -59,7 +59,7 @@ def finish_transistor_run(process, log, directory, vdd, corner_process, temp):
 # VOUT precharged to 0.8 V and the load on at PWR_EN, for as long as the transistor bench runs
 def run_model(directory, params, vin, iload):
     directory.mkdir(parents=True, exist_ok=True)
-    stop = (10500.0 if vin > 2.5 else 7500.0) if iload < 1e-3 else 6500.0
+    stop = 10500.0 if iload < 1e-3 else 6500.0
     scenario = model_records.Scenario("regulation", [(0.0, vin, iload)], stop, 0.8)
     return model_records.run(model_records.compile_bench(directory), params, directory, scenario)
 

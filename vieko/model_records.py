@@ -245,7 +245,7 @@ def measure_regulation(wave):
     t = wave["time"]
     toggles = measure.toggle_times(t, wave["phase"], 0.5)
     t0, t1 = measure.whole_period_window(toggles, enable_time(wave) + measure.REGULATION_DELAY,
-                                         measure.MEAN_SPAN, REGULATION_PERIODS)
+                                         measure.REGULATION_SPAN, REGULATION_PERIODS)
     energy_in = wave["energy_vin"] + wave["energy_vdd"] + wave["energy_quiescent"]
     supplied = np.diff(measure.value_at(t, energy_in, [t0, t1]))[0]
     delivered = np.diff(measure.value_at(t, wave["energy_out"], [t0, t1]))[0]

@@ -115,7 +115,7 @@ def regulation(run, wave):
     t, vout = wave["time"], wave["vout"]
     begin = run.enable_time(wave) + measure.REGULATION_DELAY
     toggles = run.toggles(wave)
-    t0, t1 = measure.whole_period_window(toggles, begin, measure.MEAN_SPAN, REGULATION_PERIODS)
+    t0, t1 = measure.whole_period_window(toggles, begin, measure.REGULATION_SPAN, REGULATION_PERIODS)
 
     # Split at the middle toggle, so each half holds whole periods and the sawtooth's phase,
     # or a series state against a parallel one, cannot read as drift. With one period, at

@@ -126,7 +126,7 @@ def common(end, **changes):
 
 
 # REGULATION
-# Toggles every 0.4 us; the window is [7.9, 9.5] us with two VIN pulses of 3.2 nJ in it.
+# Toggles every 0.4 us; the window is [6.3, 9.5] us with four VIN pulses of 3.2 nJ in it.
 def regulation_cases():
     end = 9.6 * US
     toggles = [(1.5 + 0.4 * number) * US for number in range(21)]

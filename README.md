@@ -136,6 +136,9 @@ with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Py
 | `make crossings` | passives of the other side at slow and fast, slow at VIN 3.0 V, and tt at -40 and 125 C; writes `doc/crossings.md` |
 | `make starts` | the operating point and the first 0.4 us after EN at every process, both VDD ends and -40, 27 and 125 C, from VOUT 0 and 0.8 V at both VIN ends; writes `doc/starts.md` |
 | `make losses` | where the power goes, block by block, at tt and fast_hot |
+| `make tolerance` | the open-loop pieces (the power path toggled by a fixed PHASE pattern, the sensor core counted through its bridge) at trtol 1, 3 and 7 against trtol 1 with a 0.1 ns step, at tt and fast; writes `doc/tolerance.md`, with the closed-loop spread of `make tolerance_spread` where it has run |
+| `make tolerance_spread` | the regulation deck at tt, VIN 2.0 V, 4 mA three times at each of trtol 1, 3 and 7 with EN 3 ns apart |
+| `make cpu` | every run's CPU in the last sign-off of both configurations, by bench; writes `doc/cpu.md` |
 | `make model` | fits the real-number model from block simulations at the five corners (the ring also at -40 and 125 C), compares it with the transistors, and runs its long records (load steps at eight phases and in each phase of a background slot, the second handover, a temperature ramp from -40 to 125 C with and without recalibration, light-load start-up, line steps, efficiency and VOUT against load); writes `doc/model.md` |
 | `make logic` | the cocotb bench and the Icarus reset test of the logic around the model fitted at tt, then the OpenROAD flow with that bench's activity (`make flow` alone for the flow) |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off run and the records |
@@ -154,4 +157,6 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - `doc/flow.md`: the logic's OpenROAD flow, its constraints, timing and routed power
 - `doc/sensor.md`: the sensor core, its layout and its mismatch
 - `doc/corners.md`, `doc/crossings.md`, `doc/losses.md`: generated records of `make corners`, `make crossings` and `make losses`
+- `doc/tolerance.md`: the integration tolerance each bench may use, from the open-loop pieces and the closed-loop spread
+- `doc/cpu.md`: the CPU of every run of the last sign-off, by bench
 - `doc/failures.md`: design failures met, with cause and fix

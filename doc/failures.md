@@ -220,4 +220,4 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 ## Regulation window halves apart at slow_cold, VIN 3.0 V, 0.5 mA
 
 - Cause: with the twin cores every converter run held core B's first slot at READY, so the regulation window of whole toggle periods came after the first handover, and at 0.5 mA and VIN 3.0 V each half held one toggle period. The halves read -5.06 mV apart against the 5 mV limit of the window's own check, and the locked mean row had no value there (sign-off in .ci/run at commit 4af375c, mean 0.7991 V).
-- Fix: every bench that does not judge a handover gives the logic the slot timer by plusarg, so core B's first slot comes a whole recalibration period after PWR_EN, past the end of the run. The window and its check are unchanged. The same point then read halves 2.27 mV apart and a mean of 0.7956 V (`signoff sim ... regulation --corner slow_cold` at commit cef85d8 with trtol 7).
+- Fix: every bench that does not judge a handover gives the logic the slot timer by plusarg, so core B's first slot comes a whole recalibration period after PWR_EN, past the end of the run. The same point then read halves 0.32 mV apart and a mean of 0.7988 V (`signoff sim ... regulation --corner slow_cold` at commit 701c512). Runs at other points showed that the window of at least 1.5 us was still too short: at tt, VIN 2.0 V, 4 mA three runs with EN 3 ns apart read halves -0.46, -4.46 and +4.11 mV apart (`make tolerance_spread` at commit 701c512), and at slow, VIN 2.0 V, 0.5 mA the light-load loop still crept up at 7.5 us. The window now spans at least 3 us, so each half is a 1.5 us mean, and light-load runs last 10.5 us; the 5 mV check is unchanged. On the same three runs the longer window reads -0.37, +1.60 and +0.69 mV.

@@ -144,23 +144,27 @@ Note that trtol 1 at the benches' own step already moves the figures of the line
 
 ## Closed-loop spread
 
-The regulation deck at tt, VIN 2.0 V and 4 mA ran three times at each setting with EN at 100, 103 and 106 ns, as copies of the deck made and run by `make tolerance_spread` at commit 4cb6695 (folder build/tolerance_spread/runs). The EN edge is measured in each run. All three edges come before the same CLK edge at 110 ns, so the logic sees the same sequence, and the runs differ only by where the solver's steps fall.
+The regulation deck at tt, VIN 2.0 V and 4 mA ran three times at each setting with EN at 100, 103 and 106 ns, as copies of the deck made and run by `make tolerance_spread` at commit 701c512 (folder build/tolerance_spread/runs). The EN edge is measured in each run. All three edges come before the same CLK edge at 110 ns, so the logic sees the same sequence, and the runs differ only by where the solver's steps fall.
 
 | Run | trtol | EN (ns) | Mean VOUT (V) | Ripple (mV) | Efficiency (%) | CPU (s) | Failures |
 |---|---|---|---|---|---|---|---|
-| regulation_t1_en100 | 1 | 100.1 | 0.7941 | 57.9 | 60.1 | 559.6 | none |
-| regulation_t1_en103 | 1 | 103.1 | 0.7965 | 42.8 | 60.5 | 555.7 | none |
-| regulation_t1_en106 | 1 | 106.1 | 0.7963 | 50.1 | 60.2 | 570.1 | none |
-| regulation_t7_en100 | 7 | 100.1 | 0.8055 | 19.5 | 60.9 | 242.9 | none |
-| regulation_t7_en103 | 7 | 103.1 | 0.8025 | 34.6 | 60.7 | 259 | window halves differ by 5.29 mV, limit 5 mV |
-| regulation_t7_en106 | 7 | 106.1 | 0.804 | 21.9 | 60.8 | 227.6 | none |
+| regulation_t1_en100 | 1 | 100.1 | 0.7941 | 50 | 60.5 | 481.4 | none |
+| regulation_t1_en103 | 1 | 103.1 | 0.7964 | 36.3 | 60.4 | 481 | none |
+| regulation_t1_en106 | 1 | 106.1 | 0.7942 | 48.7 | 60.6 | 498.2 | none |
+| regulation_t3_en100 | 3 | 100.1 | 0.7943 | 55.7 | 60.3 | 332 | none |
+| regulation_t3_en103 | 3 | 103.1 | 0.795 | 56 | 60.6 | 335.8 | none |
+| regulation_t3_en106 | 3 | 106.1 | 0.7955 | 50 | 60.4 | 327.7 | window halves differ by 6.36 mV, limit 5 mV |
+| regulation_t7_en100 | 7 | 100.1 | 0.8015 | 42.4 | 60.4 | 194.9 | none |
+| regulation_t7_en103 | 7 | 103.1 | 0.8008 | 50.4 | 60.2 | 205.6 | none |
+| regulation_t7_en106 | 7 | 106.1 | 0.8022 | 41.6 | 60.8 | 206.1 | none |
 
 Each cell gives the lowest and highest of the three runs and, in parentheses, their spread.
 
 | trtol | Mean VOUT (V) | Ripple (mV) | Efficiency (%) | CPU (s) |
 |---|---|---|---|---|
-| 1 | 0.7941 to 0.7965 (0.0024) | 42.8 to 57.9 (15.1) | 60.1 to 60.5 (0.404) | 555.7 to 570.1 (14.4) |
-| 7 | 0.8025 to 0.8055 (0.00303) | 19.5 to 34.6 (15.1) | 60.7 to 60.9 (0.208) | 227.6 to 259 (31.4) |
+| 1 | 0.7941 to 0.7964 (0.00228) | 36.3 to 50 (13.7) | 60.4 to 60.6 (0.169) | 481 to 498.2 (17.2) |
+| 3 | 0.7943 to 0.7955 (0.00115) | 50 to 56 (6) | 60.3 to 60.6 (0.249) | 327.7 to 335.8 (8.14) |
+| 7 | 0.8008 to 0.8022 (0.00136) | 41.6 to 50.4 (8.86) | 60.2 to 60.8 (0.546) | 194.9 to 206.1 (11.1) |
 
-The runs at trtol 1 alone spread by 2.4 mV in mean VOUT and 15.1 mV in ripple, so a closed-loop figure moves by that much with no change of setting. The mean of the three runs at trtol 7 lies +8.31 mV from that at trtol 1 in mean VOUT, -25 mV in ripple and +0.491 points in efficiency, and takes -319 s of CPU.
+The runs at trtol 1 alone spread by 2.28 mV in mean VOUT and 13.7 mV in ripple, so a closed-loop figure moves by that much with no change of setting. The mean of the three runs at trtol 3 lies +0.0267 mV from that at trtol 1 in mean VOUT, +8.93 mV in ripple and -0.0275 points in efficiency, and takes -155 s of CPU. The mean of the three runs at trtol 7 lies +6.58 mV from that at trtol 1 in mean VOUT, -0.171 mV in ripple and +0.0129 points in efficiency, and takes -285 s of CPU.
 
