@@ -154,7 +154,7 @@ def test_cpu_page_sums_benches_and_ranks_runs(tmp_path):
     assert "| drift | 1 | 40 | 40 | slow |" in page
     assert "| regulation | 2 | 400 | 300 | fast_vin_3.0 |" in page
     assert "| sensor | 1 | 50 | 50 | tt |" in page
-    assert "| stage (faults slip) | 1 | 7.5 | 7.5 | tt |" in page
+    assert "| stage (faults slip) | 1 | 8 | 8 | tt |" in page
     assert page.index("| regulation |") < page.index("| sensor |") < page.index("| stage (faults slip) |")
     assert "CPU of the timed runs: 498 s." in page
     assert page.endswith("- regulation at fast_vin_3.0: 300 s\n- regulation at tt_vin_2.0: 100 s\n")

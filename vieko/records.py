@@ -278,7 +278,8 @@ def cpu_page(outs, command, made_at=None, longest=5):
         worst = max(known) if known else (None, "-")
         untimed = len(points) - len(known)
         lines.append(f"| {bench} | {len(points)}{f' ({untimed} untimed)' if untimed else ''} | "
-                     f"{number(sum(c for c, _ in known)) if known else '-'} | {number(worst[0])} | {worst[1]} |")
+                     f"{f'{sum(c for c, _ in known):.0f}' if known else '-'} | "
+                     f"{f'{worst[0]:.0f}' if known else '-'} | {worst[1]} |")
     lines += ["", f"Runs: {len(found)}, of which {len(found) - len(timed)} untimed. CPU of the timed runs: "
               f"{total:.0f} s.", "", f"The {longest} longest runs:", ""]
     lines += [f"- {bench} at {point}: {cpu:.0f} s" for cpu, bench, point in sorted(timed, reverse=True)[:longest]]

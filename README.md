@@ -51,36 +51,39 @@ Every converter figure below comes from the converter's schematic with both sens
 extracted netlists (sense_mux and ring, drawn and extracted by Magic, capacitance only), with the
 logic co-simulated in Icarus through d_cosim. The regulation, start-up and power-up figures are
 from the runs of `signoff run signoff/vieko.toml` made by `.ci/run` on a clean clone of commit
-4af375c, and the handover and drift figures from single-bench runs of `signoff sim` at the commits
-named. The tt column is at 27 C and VDD 1.20 V; the worst column is the worst over the corners
-that the row names, with its corner. `doc/datasheet.md` has every row of that run with its
-margin.
+150c7a6, and so are the handover and drift figures. The tt column is at 27 C and VDD 1.20 V; the
+worst column is the worst over the corners that the row names, with its corner.
+`doc/datasheet.md` has every row of that run with its margin.
 
 | Figure | tt | Worst over corners | Limit | Run |
 |---|---|---|---|---|
-| Mean VOUT, VIN 2.0 and 3.0 V, 0.5 and 4 mA | 0.799 to 0.805 V | 0.793 V (slow, VIN 2.0 V, 0.5 mA) | 0.76 to 0.84 V | regulation |
-| Ripple at 4 mA | 33.7 / 57.9 mV (VIN 2.0 / 3.0 V) | 65.6 mV (fast, VIN 3.0 V) | at most 80 mV | regulation |
-| Efficiency, VIN 2.0 V, 4 mA, logic estimate with its clock trees included | 60.5 % | 56.4 % (fast_hot) | at least 55 % (stretch 65 % at tt, not met) | regulation |
-| Logic estimate with its clock trees, VIN 2.0 V, 4 mA | 0.506 mW | 0.724 mW (fast) | plan's budget 0.5 mW at tt | regulation |
+| Mean VOUT, VIN 2.0 and 3.0 V, 0.5 and 4 mA | 0.794 to 0.800 V | 0.792 V (slow, VIN 2.0 V, 0.5 mA) | 0.76 to 0.84 V | regulation |
+| Ripple at 4 mA | 50.8 / 64.6 mV (VIN 2.0 / 3.0 V) | 70.4 mV (fast, VIN 3.0 V) | at most 80 mV | regulation |
+| Efficiency, VIN 2.0 V, 4 mA, logic estimate with its clock trees included | 60.0 % | 55.7 % (fast_hot) | at least 55 % (stretch 65 % at tt, not met) | regulation |
+| Logic estimate with its clock trees, VIN 2.0 V, 4 mA | 0.521 mW | 0.681 mW (fast) | plan's budget 0.5 mW at tt | regulation |
 | Enable to VOUT in band | 3.88 us (VIN 2.0 V, 4 mA) | 4.18 us (fast, VIN 2.0 V, 4 mA) | at most 8 us | startup |
 | Enable to READY | 5.93 us (VIN 2.0 V, 4 mA) | 7.27 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own row) | startup |
 | Lowest CN in start-up | -0.181 V (VIN 3.0 V, 4 mA) | -0.204 V (slow, VIN 3.0 V, 4 mA) | at least -0.3 V (own row) | startup |
-| Highest start-up peak | 0.865 V (VIN 3.0 V, 4 mA) | 0.870 V (slow_cold, VIN 3.0 V, 0.5 mA) | none (aim: no overshoot) | startup |
+| Highest start-up peak | 0.865 V (VIN 3.0 V, 4 mA) | 0.872 V (slow, VIN 3.0 V, 1 mA) | none (aim: no overshoot) | startup |
 | VOUT with EN low, supplies in either order | 40.4 mV | 42.4 mV (fast) | at most 100 mV | powerup, VIN 3.0 V |
-| Step of the 1.5 us mean at the handover, VIN 2.4 V, 3 mA | 0.99 mV | | -5 to 5 mV (own row) | handover (`signoff sim` at commit 08c1d64) |
-| Mean after the first handover, code stored at -40 C, run at 125 C, 4 mA | | 0.796 V (slow), 0.799 V (fast) | 0.79 to 0.81 V (own row) | drift (`signoff sim` at commit 68d946a) |
-| Mean before that handover | | 0.776 V (slow), 0.938 V (fast) | none (printed) | drift (`signoff sim` at commit 68d946a) |
+| Step of the 1.5 us mean at the handover, VIN 2.4 V, 3 mA | 0.99 mV | | -5 to 5 mV (own row) | handover |
+| Mean after the first handover, code stored at -40 C, run at 125 C, 4 mA | | 0.796 V (slow), 0.799 V (fast) | 0.79 to 0.81 V (own row) | drift |
 
 The efficiency and light-load figures add the logic's OpenSTA estimate with its clock trees to the
 1.2 V rail. The drift rows hold a code stored at -40 C on the whole converter at 125 C through
 the first background slot, and the handover row is the step of the 1.5 us mean when the loop moves
-to the freshly calibrated core. The converter runs' CPU time rose by about half with the second
-core. CI at commit 4af375c took 5454 s of wall time on 8 cores and its longest run 1113 CPU s
-(regulation at fast, VIN 3.0 V, 0.5 mA). Its sign-off of the converter ended SIGNOFF FAIL on one
-point: the regulation run at slow_cold, VIN 3.0 V, 0.5 mA read 0.799 V but failed its window's
-own check by 0.06 mV, and that point now stands on the pending list. Every other binding row was met (the droop stretch row read 100.3 mV against 100),
-the three planted faults were caught, and the sensor core's configuration ended SIGNOFF PASS.
-`doc/datasheet.md` is written from that run. What is still open, budgets and aims included, stands in `signoff/pending`.
+to the freshly calibrated core. Every other bench keeps core B's first slot a whole
+recalibration period after PWR_EN, past the end of its run, and the regulation window spans at
+least 3 us of whole toggle periods. Both configurations ended SIGNOFF PASS, with every binding row
+met, the three planted faults and the layout fault caught; the stretch rows read 60.0 %
+(efficiency) and 100.3 mV (droop at tt, VIN 3.0 V).
+
+CI took 4854 s of wall time on 8 cores and 34,792 CPU s, over the plan's 60 minutes, and its
+longest run took 1208 CPU s (typ); `doc/cpu.md` lists every run by bench. Every converter deck
+keeps the XSPICE default of trtol 1 but the light-load one, which runs at trtol 7, because on the
+open-loop pieces of `doc/tolerance.md` the ring's count moves by more than a tenth of the mean
+row's margin at trtol 3. What is still open, budgets and aims included, stands in
+`signoff/pending`.
 
 `make model` (`doc/model.md`, run on a fresh clone of commit 62895d5) records the model's
 agreement at the five corners (-2.4 to 5.1 mV) and runs what is too long for transistors: the

@@ -32,27 +32,27 @@ Vieko is a 2:1 series-parallel switched-capacitor converter in IHP SG13G2 that h
 
 Every row of the sign-off, with its worst figure over the corners and loads that the row names and its margin to the limit. A negative margin is a missed limit. The figures come from these runs:
 
-- the sign-off run in vieko at commit 4af375c, verdict SIGNOFF FAIL
-- the sign-off run in sensor_core at commit 4af375c, verdict SIGNOFF PASS
+- the sign-off run in vieko at commit 150c7a6, verdict SIGNOFF PASS
+- the sign-off run in sensor_core at commit 150c7a6, verdict SIGNOFF PASS
 
 | Row | Limit | Worst | Unit | Where | Margin | From | Status |
 |---|---|---|---|---|---|---|---|
-| vout_mean | ≥ 0.76, ≤ 0.84 | | V | | | schematic converter with the extracted sensor core | pending |
-| ripple | ≤ 80 | 65.63 | mV | fast iload=0.004 vin=3.0 | 14.37 | schematic converter with the extracted sensor core | met |
-| efficiency | ≥ 55 | 56.39 | % | fast_hot iload=0.004 vin=2.0 | 1.394 | schematic converter with the extracted sensor core | met |
-| efficiency_stretch (stretch) | ≥ 65 | 60.46 | % | tt iload=0.004 vin=2.0 | -4.538 | schematic converter with the extracted sensor core | missed |
+| vout_mean | ≥ 0.76, ≤ 0.84 | 0.792 | V | slow iload=0.0005 vin=2.0 | 0.03202 | schematic converter with the extracted sensor core | met |
+| ripple | ≤ 80 | 70.41 | mV | fast iload=0.004 vin=3.0 | 9.589 | schematic converter with the extracted sensor core | met |
+| efficiency | ≥ 55 | 55.74 | % | fast_hot iload=0.004 vin=2.0 | 0.7424 | schematic converter with the extracted sensor core | met |
+| efficiency_stretch (stretch) | ≥ 65 | 59.97 | % | tt iload=0.004 vin=2.0 | -5.03 | schematic converter with the extracted sensor core | missed |
 | startup | ≤ 8 | 4.176 | us | fast iload=0.004 vin=2.0 | 3.824 | schematic converter with the extracted sensor core | met |
 | powerup_off | ≤ 100 | 42.35 | mV | fast vin=3.0 | 57.65 | schematic converter with the extracted sensor core | met |
 | droop | ≤ 150 | 112.5 | mV | slow vin=3.0 | 37.47 | schematic converter with the extracted sensor core | met |
 | droop_stretch (stretch) | ≤ 100 | 100.3 | mV | tt vin=3.0 | -0.346 | schematic converter with the extracted sensor core | missed |
-| loop_settle | ≤ 2 | 0.8335 | us | slow vin=2.0 | 1.167 | schematic converter with the extracted sensor core | met |
-| light_load_power | ≤ 1 | 0.654 | mW | tt iload=0.0001 vin=2.4 | 0.346 | schematic converter with the extracted sensor core | met |
+| loop_settle | ≤ 2 | 0.806 | us | slow vin=2.0 | 1.194 | schematic converter with the extracted sensor core | met |
+| light_load_power | ≤ 1 | 0.6537 | mW | tt iload=0.0001 vin=2.4 | 0.3463 | schematic converter with the extracted sensor core | met |
 | ring_speed | ≤ 400 | 273.4 | MHz | fast | 126.6 | extracted sensor core | met |
 | count_lsb | ≤ 15 | 10.06 | mV | slow | 4.936 | extracted sensor core | met |
 | sensor_mismatch | ≥ -5, ≤ 5 | -1.821 | mV | tt sample 2 | 3.179 | extracted sensor core | met |
 | sensor_fixed_code (stretch) | reported | -8.144 to 9.172 | mV | tt sample 5; tt sample 1 | | extracted sensor core | reported |
 | typical_run | ≤ 40 | 10.9 | mV | tt iload=0.003 vin=2.4 | 29.1 | schematic converter with the extracted sensor core | met |
-| model_agreement | ≥ -15, ≤ 15 | 5.145 | mV | slow iload=0.003 vin=2.4 | 9.855 | fitted model against the schematic converter | met |
+| model_agreement | ≥ -15, ≤ 15 | 5.639 | mV | slow iload=0.003 vin=2.4 | 9.361 | fitted model against the schematic converter | met |
 | logic_bench | ≤ 0 | 0 |  | tt | 0 | RTL with the fitted model | met |
 | logic_reset | ≤ 0 | 0 |  | tt | 0 | RTL with the fitted model | met |
 | flow_setup | ≥ 0 | 0.4313 | ns | tt | 0.4313 | routed logic | met |
@@ -63,11 +63,11 @@ Every row of the sign-off, with its worst figure over the corners and loads that
 | startup_ready_1ma | ≤ 8 | 5.831 | us | fast iload=0.001 vin=3.0 | 2.169 | schematic converter with the extracted sensor core | met |
 | startup_late_vin_weak | ≤ 8 | 5.03 | us | slow iload=0.004 vin=2.0 | 2.97 | schematic converter with the extracted sensor core | met |
 | startup_late_vin_large | ≤ 8 | 3.212 | us | fast iload=0.0005 vin=3.0 | 4.788 | schematic converter with the extracted sensor core | met |
-| brownout_overlap | ≤ 0 | -619.9 | mV | slow_cold iload=0.004 vin=3.0 | 619.9 | schematic converter with the extracted sensor core | met |
-| linestep_rise_high | ≤ 0.84 | 0.8272 | V | slow iload=0.004 vin_dir=1 | 0.01281 | schematic converter with the extracted sensor core | met |
-| linestep_rise_low | ≥ 0.76 | 0.7933 | V | fast iload=0.004 vin_dir=1 | 0.03328 | schematic converter with the extracted sensor core | met |
-| linestep_fall_high | ≤ 0.84 | 0.7998 | V | slow iload=0.004 vin_dir=-1 | 0.04016 | schematic converter with the extracted sensor core | met |
-| linestep_fall_low | ≥ 0.76 | 0.7613 | V | slow iload=0.004 vin_dir=-1 | 0.001338 | schematic converter with the extracted sensor core | met |
+| brownout_overlap | ≤ 0 | -619.6 | mV | slow_cold iload=0.004 vin=3.0 | 619.6 | schematic converter with the extracted sensor core | met |
+| linestep_rise_high | ≤ 0.84 | 0.8272 | V | slow iload=0.004 vin_dir=1 | 0.0128 | schematic converter with the extracted sensor core | met |
+| linestep_rise_low | ≥ 0.76 | 0.7951 | V | fast iload=0.004 vin_dir=1 | 0.03513 | schematic converter with the extracted sensor core | met |
+| linestep_fall_high | ≤ 0.84 | 0.801 | V | slow iload=0.004 vin_dir=-1 | 0.03896 | schematic converter with the extracted sensor core | met |
+| linestep_fall_low | ≥ 0.76 | 0.7617 | V | slow iload=0.004 vin_dir=-1 | 0.001743 | schematic converter with the extracted sensor core | met |
 | handover_step | ≥ -5, ≤ 5 | 0.9865 | mV | tt iload=0.003 vin=2.4 | 4.014 | schematic converter with the extracted sensor core | met |
 | stage_cfly | ≥ 0.345, ≤ 0.46 | 0.3602 | nF | slow vin=2.4 | 0.01516 | fit of the schematic power stage | met |
 | drift_after | ≥ 0.79, ≤ 0.81 | 0.7963 | V | slow | 0.006328 | schematic converter with the extracted sensor core | met |
@@ -75,16 +75,15 @@ Every row of the sign-off, with its worst figure over the corners and loads that
 
 ## Limits not met
 
-- vout_mean: not measured. unmet: the regulation run at slow_cold, VIN 3.0 V, 0.5 mA read a mean of 0.7991 V but failed its window's own check, halves -5.06 mV apart against 5 mV (.ci/run at commit 4af375c), so the row has no value there; at 0.5 mA and VIN 3.0 V a packet is about 40 mV and comes every microsecond or so, and the window of two whole toggle periods now holds the first handover's step; the other fifteen points are met (0.793 to 0.805 V); first attempt, not yet mended
-- efficiency_stretch: 60.46 % at tt iload=0.004 vin=2.0. unmet stretch row: the efficiency at tt, VIN 2.0 V, 4 mA is 60.5 % against the stretch aim of 65 % (sign-off in .ci/run at commit 4af375c, extracted sensor cores, the logic's estimate with its clock trees); the gate drive is 0.53 mW and the stage's loss beyond the ideal 2:1 about 0.2 mW there (make losses on the single-core converter)
-- droop_stretch: 100.3 mV at tt vin=3.0.
+- efficiency_stretch: 59.97 % at tt iload=0.004 vin=2.0. unmet stretch row: the efficiency at tt, VIN 2.0 V, 4 mA is 59.97 % against the stretch aim of 65 % (sign-off in .ci/run at commit 150c7a6, extracted sensor cores, the logic's estimate with its clock trees, over a window of at least 3 us); the gate drive is 0.53 mW and the stage's loss beyond the ideal 2:1 about 0.2 mW there (make losses on the single-core converter)
+- droop_stretch: 100.3 mV at tt vin=3.0. unmet stretch row: the droop at tt for the 0.5 to 4 mA step is 100.3 mV at VIN 3.0 V against the stretch aim of 100 mV (87.0 mV at VIN 2.0 V; sign-off in .ci/run at commits 4af375c and 150c7a6 alike); it read 95.2 mV on the single-core converter at commit 449351e, and the cause of the change was not studied
 
 ## Open items
 
 Budgets, aims and model figures on the pending list, beside the rows:
 
 - logic_power_budget: unmet budget: the routed logic takes 0.520 mW at tt against the plan's 0.5 mW (flow/run.sh at commit e5ee525 with 6.06 to 7.6 us of the logic bench's regulation run at tt, VIN 2.4 V, 3 mA, after the first handover); the benches add the synthesised estimate with its estimated clock trees, 0.480 mW over the same window; the floor is the clock pins of the window's and the loop's flip-flops on the 50 MHz clock, and a cheaper window changes the control law
-- longest_run: unmet budget: the longest run takes 1113 CPU s (regulation at fast, VIN 3.0 V, 0.5 mA) against the plan's 8 CPU minutes, and CI took 5454 s of wall time on 8 cores against the aim of 30 minutes and the plan's 90 (.ci/run on a clean clone of commit 4af375c); every converter run simulates both extracted sensor cores, and the runs with a slot in them both rings at once, which raised the converter runs' CPU time by about half; the line and load benches can still start from a stored code, which saves about an eighth of each
+- longest_run: unmet budget: CI took 4854 s of wall time on 8 cores (80.9 minutes, 34,792 CPU s) against the plan's 60 minutes, and the longest runs took 1208 CPU s (typ at tt, VIN 2.4 V, 3 mA, 15.5 us with core B's slot), 1109 and 1102 s (regulation at fast, 0.5 mA, VIN 2.0 and 3.0 V, 10.5 us) against 8 CPU minutes (.ci/run on a clean clone of commit 150c7a6; the CPU by bench page); first attempt: slots kept out of every run but the typical, handover and drift ones, the start-up run ending 1 us after READY and the light-load run at trtol 7 took CI from 5454 s; a stored code for the line and load steps saved 3 % of four runs and was not kept; the open-loop pieces allow a looser trtol on no other bench (the ring's count moves 4.1 mV of VOUT at trtol 3 against a tenth of the mean row's margin, 3.3 mV; Integration tolerance), although the closed-loop regulation at trtol 3 stayed within the spread of trtol 1 at tt, VIN 2.0 V, 4 mA at two thirds of its CPU
 - startup_overshoot: unmet aim: the plan's start-up budget asks for no overshoot, and the highest start-up peak is 0.872 V (startup at slow, VIN 3.0 V, 1 mA, sign-off in .ci/run at commit 449351e, extracted sensor core); at VIN 3.0 V one packet is 40 to 60 mV and the window trails VOUT by several packets, so the last start-up toggles land above the band's centre; the moving mean stays in band, and no row bounds the peak
 - model_droop: open: the fitted model reads less load-step droop than the transistors, 53 against 95 mV at tt, VIN 3.0 V, 65 against 96 mV at fast, VIN 3.0 V and 89 against 106 mV at slow, VIN 2.0 V (make model at commit 9d5f7ac for the model, the Corners page for the transistors), and no settling where the transistors settle in 0.94 us at slow, VIN 2.0 V; the model's eight-phase load-step margins are optimistic by that much
 - protection: open: the over-voltage guard from VIN (vout_guard), the reset from VDD through BOR_N, their benches, the corrupted-threshold and VDD-dip cases and the guard's planted fault are not built; the threshold range check that they rely on is built and checked by the logic bench
