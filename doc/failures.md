@@ -221,3 +221,13 @@ Each entry is a failure met while building Vieko, with its cause and the fix tha
 
 - Cause: with the twin cores every converter run held core B's first slot at READY, so the regulation window of whole toggle periods came after the first handover, and at 0.5 mA and VIN 3.0 V each half held one toggle period. The halves read -5.06 mV apart against the 5 mV limit of the window's own check, and the locked mean row had no value there (sign-off in .ci/run at commit 4af375c, mean 0.7991 V).
 - Fix: every bench that does not judge a handover gives the logic the slot timer by plusarg, so core B's first slot comes a whole recalibration period after PWR_EN, past the end of the run. The same point then read halves 0.32 mV apart and a mean of 0.7988 V (`signoff sim ... regulation --corner slow_cold` at commit 701c512). Runs at other points showed that the window of at least 1.5 us was still too short: at tt, VIN 2.0 V, 4 mA three runs with EN 3 ns apart read halves -0.46, -4.46 and +4.11 mV apart (`make tolerance_spread` at commit 701c512), and at slow, VIN 2.0 V, 0.5 mA the light-load loop still crept up at 7.5 us. The window now spans at least 3 us, so each half is a 1.5 us mean, and light-load runs last 10.5 us; the 5 mV check is unchanged. On the same three runs the longer window reads -0.37, +1.60 and +0.69 mV.
+
+## Regulation at trtol 7 stopped on a time step too small
+
+- Cause: the regulation run at fast, VIN 3.0 V, 0.5 mA with `set xtrtol=7` stopped at 6.586 us with "Timestep too small; timestep = 1.25e-21: cause unrecorded" after 238 CPU s (`signoff sim` at commit cef85d8 with the setting added). The same deck stopped at the same time with `itl4=100`, so more Newton iterations do not reach the cause; with EN 3 ns later, or with trtol 6, it ran to the end (404 and 452 CPU s). The cause was not found.
+- Fix: none needed, because the open-loop pieces keep the regulation bench at trtol 1 (Integration tolerance). A bench that adopts a looser setting later must be run at every point of its rows first.
+
+## Stored code for the line and load steps saved 3 %
+
+- Cause: the plan expected a stored code to save about an eighth of the line and load steps. The step benches were built once on the code that a calibration run of core A and the logic summed in the same command (every code matched the full run's), but nothing toggles before PWR_EN, so the microsecond they skipped held few time points: four runs took 2144 CPU s against 2218 s, and the calibration deck itself 22 to 44 s (`signoff sim` at tt, VIN 2.0 and 3.0 V, fast, VIN 3.0 V, and the rising line step at slow, commits b3ac38e and cef85d8).
+- Fix: the benches keep their full start-up calibration; the step bench was not merged.
