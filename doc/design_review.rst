@@ -380,7 +380,8 @@ open say so.
        the sign-off (``make cpu``). CI prints its wall time and the CPU of what it started.
        The other benches keep trtol 1 (finding 42), so the 60-minute aim and the 8-minute run
        are not reached; both stand on the pending list with their figures.
-     - the CPU by bench page; ``.ci/run``'s last lines; pending longest_run
+     - the CPU by bench page; ``.ci/run``'s last lines (4854 s and 34,792 CPU s on a clean
+       clone of commit 150c7a6); pending longest_run
    * - 42
      - Every converter run integrates at trtol 1 because of the XSPICE devices.
      - medium
