@@ -1,5 +1,4 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -63,16 +62,8 @@ def converter_deck(header, netlist, code_q, vout_held):
 
 
 def run_ngspice(directory, name, text, temp):
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    fit.write_spiceinit(directory)
-    (directory / f"{name}.sp").write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = fit.checked_log(log, result.returncode, f"{name} deck")
-    check_temperature(text, temp, log)
+    text = fit.run_ngspice(directory, name, text, f"{name} deck")
+    check_temperature(text, temp, Path(directory) / f"{name}.log")
     return text
 
 

@@ -79,17 +79,22 @@ def complete_deck(deck, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{inline_includes(body)}\n"
 
 
-def run_deck(name, directory, header, netlist):
+# A deck's text as NAME.sp in its own folder, its log in NAME.log
+def run_ngspice(directory, name, text, what=None):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     write_spiceinit(directory)
-    deck = directory / f"fit_{name}.sp"
-    deck.write_text(complete_deck(DECKS[name], header, netlist))
-    log = directory / f"fit_{name}.log"
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    log = directory / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=output,
                                 stderr=subprocess.STDOUT)
-    return checked_log(log, result.returncode, deck)
+    return checked_log(log, result.returncode, what or deck)
+
+
+def run_deck(name, directory, header, netlist):
+    return run_ngspice(directory, f"fit_{name}", complete_deck(DECKS[name], header, netlist))
 
 
 # ngspice can exit 0 after an error or an aborted transient, so its log is read as well

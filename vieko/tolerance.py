@@ -1,6 +1,5 @@
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -134,15 +133,7 @@ def core_differences(found, reference, slope):
 
 # RUNS
 def run_deck(directory, deck, header, netlist, lines):
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    fit.write_spiceinit(directory)
-    (directory / "run.sp").write_text(complete(deck, header, netlist, lines))
-    log = directory / "run.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, stdout=output,
-                                stderr=subprocess.STDOUT)
-    return fit.checked_log(log, result.returncode, f"{directory.name} deck")
+    return fit.run_ngspice(directory, "run", complete(deck, header, netlist, lines), f"{Path(directory).name} deck")
 
 
 def stage_label(vin):
