@@ -25,7 +25,10 @@ XMoinv2n OUTD OUTONB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum width
 * VDD-ABSENT ISOLATION
 * Without VDD every gate above sits at 0 V and both pmos pass gates conduct, so VREF would
 * charge VOUT through VRING. NOVDD comes from an inverter on VREF and opens a series pass gate in
-* each path until VDD is up. Both paths carry one, so calibration still cancels the drop.
+* each path while VDD is absent. The series gates close once VDD passes an nmos threshold, well
+* below its range, while XMrefp has only VDD less VREF of gate drive to hold it off. They do not
+* isolate VREF through a slow VDD ramp, so VREF must not lead VDD. Both paths carry one, so
+* calibration still cancels the drop.
 XMnvp NOVDD VDD VREF VREF sg13_lv_pmos w=0.3u l=0.13u ng=1      $ small, VREF sees only leakage
 XMnvn NOVDD VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1       $ minimum width
 XMrefs REFS NOVDD VREF VREF sg13_lv_pmos w=4u l=0.13u ng=2      $ twice XMrefp, only VREF of gate drive

@@ -423,3 +423,9 @@ open say so.
        spread of three runs per setting with EN 3 ns apart (regulation at tt, VIN 2.0 V,
        4 mA). Start-up and power-up keep trtol 1.
      - the Integration tolerance page
+   * - 49
+     - VREF at 0.80 V ahead of a 100 us VDD ramp charged VOUT to 133 mV with EN low
+       (fast_hot, VIN 3.0 V).
+     - medium
+     - None in the circuit. The datasheet requires that VREF not lead VDD.
+     - one run of a copy of the power-up bench at commit 4442e89, not kept as a bench

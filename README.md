@@ -62,10 +62,10 @@ worst column is the worst over the corners that the row names, with its corner.
 | Efficiency, VIN 2.0 V, 4 mA, logic estimate with its clock trees included | 60.0 % | 55.7 % (fast_hot) | at least 55 % (stretch 65 % at tt, not met) | regulation |
 | Logic estimate with its clock trees, VIN 2.0 V, 4 mA | 0.521 mW | 0.681 mW (fast) | plan's budget 0.5 mW at tt | regulation |
 | Enable to VOUT in band | 3.88 us (VIN 2.0 V, 4 mA) | 4.18 us (fast, VIN 2.0 V, 4 mA) | at most 8 us | startup |
-| Enable to READY | 5.93 us (VIN 2.0 V, 4 mA) | 7.27 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own row) | startup |
+| Enable to READY, 0.5 to 4 mA | 5.93 us (VIN 2.0 V, 4 mA) | 7.27 us (fast, VIN 3.0 V, 0.5 mA) | at most 8 us (own row) | startup |
 | Lowest CN in start-up | -0.181 V (VIN 3.0 V, 4 mA) | -0.204 V (slow, VIN 3.0 V, 4 mA) | at least -0.3 V (own row) | startup |
 | Highest start-up peak | 0.865 V (VIN 3.0 V, 4 mA) | 0.872 V (slow, VIN 3.0 V, 1 mA) | none (aim: no overshoot) | startup |
-| VOUT with EN low, supplies in either order | 40.4 mV | 42.4 mV (fast) | at most 100 mV | powerup, VIN 3.0 V |
+| VOUT with EN low, VIN and VDD in either order, VREF not leading VDD | 40.4 mV | 42.4 mV (fast) | at most 100 mV | powerup, VIN 3.0 V |
 | Step of the 1.5 us mean at the handover, VIN 2.4 V, 3 mA | 0.99 mV | | -5 to 5 mV (own row) | handover |
 | Mean after the first handover, code stored at -40 C, run at 125 C, 4 mA | | 0.796 V (slow), 0.799 V (fast) | 0.79 to 0.81 V (own row) | drift |
 

@@ -4,9 +4,9 @@ The logic in rtl/vieko_ctrl.sv calibrates the ring sensor after EN and then regu
 
 ## Sensing
 
-The ring is counted in its own clock domain by two 5-bit Gray counters, one on falling edges and one on rising edges. Each ring edge therefore moves exactly one of the ten bits that the clock domain samples, and the cycle count is the sum of the two counters' steps. Neither step depends on the ring's level when EN rises, so an edge lost or added by a runt pulse costs one count in one cycle. A first cut used one Gray counter and a toggle on rises, with the edges taken as twice the falls plus a parity, to save four flip-flops on the ring clock. That count relies on the rises never leading the falls by two, and at slow with VRING near 0.4 V in start-up it read 3 and -1 edges in turn (Design failures, "Start-up stalled near 0.35 V at slow, VIN 2.0 V, 4 mA").
+The ring is counted in its own clock domain by two 4-bit Gray counters, one on falling edges and one on rising edges. Each ring edge therefore moves exactly one of the eight bits that the clock domain samples, and the cycle count is the sum of the two counters' steps. Neither step depends on the ring's level when EN rises, so an edge lost or added by a runt pulse costs one count in one cycle. A first cut used one Gray counter and a toggle on rises, with the edges taken as twice the falls plus a parity, to save four flip-flops on the ring clock. That count relies on the rises never leading the falls by two, and at slow with VRING near 0.4 V in start-up it read 3 and -1 edges in turn (Design failures, "Start-up stalled near 0.35 V at slow, VIN 2.0 V, 4 mA").
 
-The six bits are sampled once per clock cycle. The difference from the previous sample gives the edges in that cycle, held at 31, so an overdriven VOUT still reads far above any threshold. The counter does not wrap below 32 falls per cycle, which is a ring at about 1.6 GHz.
+The eight bits are sampled once per clock cycle. Each counter's step is the difference from its previous sample, taken modulo 16, and the two steps are added with no hold. A ring faster than 15 edges of either kind per 20 ns cycle (about 750 MHz) therefore wraps and reads low, not high, so the count gives no protection against an overdriven VOUT. Within the operating conditions the ring stays below 600 MHz (Sensor core, "Ring").
 
 The sliding window is the sum of the last eight cycle counts and is refreshed every cycle. Seven past counts are kept in a shift register with a running total of them, and the current cycle's count is added to the total.
 
@@ -171,9 +171,9 @@ The table was printed by `make plant` with the controller of this page (ring cou
 | fast | 3.0 | 0.5 | 0.803 | 68 | 2.2 | 2 % | 0 % |
 | fast | 3.0 | 4 | 0.800 | 54 | 0.5 | 12 % | 12 % |
 
-`make plant` ends with failures = 1. The failing case is start-up at fast, VIN 3.0 V, 0.1 mA, whose moving mean enters the band at 8.70 us (limit 8 us). It fails in the same way with the controller before the unwind, so it follows from the packet correction and not from the control law. A single packet there is about 60 mV and comes every 6 us, the toggle after start-up came at 0.792 V, and the peak of 0.852 V keeps the 1.5 us mean above 0.84 V until the load has drained it. The light-load sawtooth centring does not act on that toggle. The fitted model (`make model`) puts the same case in band at 2.17 us; no transistor run covers 0.1 mA.
+`make plant` ends with failures = 1. The failing case is start-up at fast, VIN 3.0 V, 0.1 mA, whose moving mean enters the band at 8.70 us (limit 8 us). It fails in the same way with the controller before the unwind, so it follows from the packet correction and not from the control law. A single packet there is about 60 mV and comes every 6 us, the toggle after start-up came at 0.792 V, and the peak of 0.852 V keeps the 1.5 us mean above 0.84 V until the load has drained it. The light-load sawtooth centring does not act on that toggle. The fitted model (`make model`) puts the same case in band at 2.17 us, and the transistor start-up bench at 2.13 us (fast, VIN 3.0 V, 0.1 mA, commit 4442e89, a single run outside the sign-off, whose rows stop at 0.5 mA).
 
-The longest settling after the step down is 0 us, and after the step up 1.80 us (slow, VIN 2.0 V). The largest droop is 123 mV (slow, VIN 2.0 V), against 101 mV before the packet correction. The highest start-up peak is 0.869 V (fast, VIN 3.0 V, 0.5 mA). With the ring forced to 1 GHz the window read 248 counts and no toggle was made. With the ring forced to 25 MHz and left high when EN rose, every window after calibration read 8 counts; the earlier parity count read 136 there.
+The longest settling after the step down is 0 us, and after the step up 1.80 us (slow, VIN 2.0 V). The largest droop is 123 mV (slow, VIN 2.0 V), against 101 mV before the packet correction. The highest start-up peak is 0.869 V (fast, VIN 3.0 V, 0.5 mA). With the ring forced to 25 MHz and left high when EN rose, every window after calibration read 8 counts; the earlier parity count read 136 there.
 
 Before the packet correction and the unwind, the mean output at fast, VIN 3.0 V was 0.802 V at 0.5 mA and 0.801 V at 1 mA, against 0.815 and 0.809 V before the centring. In a longer run of 50 us at that corner, the 1.6 us READY sums after the first stayed within 1.65 counts per window of the threshold at 0.5 mA and within 0.95 counts at 1 mA. The learned half packet was 4 to 5.5 counts at 0.5 mA and 3 to 4.25 counts at 1 mA. The mean is now 0.797 V at 0.5 mA and 0.800 V at 1 mA. The 50 us run was not repeated.
 

@@ -11,11 +11,11 @@ Vieko is a 2:1 series-parallel switched-capacitor converter in IHP SG13G2 that h
 | VIN | supply | 2.0 to 3.0 V | power input |
 | VDD | supply | 1.20 V ± 10 % | always-on logic rail, also feeds the sensor core and the drivers' first stages |
 | VSS | ground | 0 V |  |
-| VREF | input | 0.800 V ± 2 mV | reference from 100 Ω or less, which the calibration assumes; a ring draws 5.5 to 11.4 uA from it only while a core calibrates |
+| VREF | input | 0.800 V ± 2 mV | reference from 100 Ω or less, which the calibration assumes; a ring draws 5.5 to 11.4 uA from it only while a core calibrates; must not lead VDD at power-up |
 | CLK | input | VDD | 50 MHz, 50 % duty |
 | EN | input | VDD | high enables; low resets the logic, stops the ring and opens every switch |
 | VOUT | output | 0.80 V | retention rail, 0 to 4 mA, 10 nF on chip |
-| READY | output | VDD | high once the count over ten windows lies within two counts of the threshold |
+| READY | output | VDD | high once the count over ten windows lies within two counts of the threshold; within 8 us of EN from 0.5 mA; below 0.5 mA no limit holds it, and with no load it can stay low |
 
 ## Operating conditions
 
@@ -27,6 +27,14 @@ Vieko is a 2:1 series-parallel switched-capacitor converter in IHP SG13G2 that h
 | Load current | 0 | 4 | mA |
 | Junction temperature | -40 | 125 | C |
 | CLK frequency | 50 | 50 | MHz |
+
+### Power-up sequence
+
+VIN and VDD can come up in either order with EN low, but VREF must not lead VDD. The sense mux's series pass gates, which isolate VREF while VDD is absent, close once VDD passes an nmos threshold, and the VREF pass gate then has only VDD less VREF of gate drive to hold it off. VREF charges VOUT through VRING in both cores while VDD ramps, and with EN low and no load nothing drains it. With VREF at 0.80 V while VDD rises over 0.1 ms or more, VOUT with EN low rises above the 100 mV of the off-state limit at ff and 125 C, which fails it. On a copy of the power-up bench at fast_hot, VIN 3.0 V, with VREF at 0.802 V from the start and each supply ramped over 100 us (commit 4442e89), VOUT rose to 133 mV with VIN first and to 131 mV with VDD first, while VIN was still 0 V, and stayed near 130 and 109 mV once both were up. Slower ramps were not run. The power-up bench ramps VDD in 0.5 us with VREF present, which passes.
+
+### READY at light load
+
+READY rises within 8 us of EN from 0.5 mA, the loads of its rows. Below 0.5 mA VOUT rests above the band's centre, and READY waits until the count over ten windows comes within two counts of the threshold. On the start-up bench at VIN 3.0 V (commit 4442e89) it rose 5.35 us (tt) and 6.97 us (fast) after EN at 0.1 mA. With no load at tt, VOUT was in band 2.10 us after EN, its mean over 9 to 12 us was 0.819 V, and READY had not risen when the run ended 12.0 us after EN. A lightly loaded rail can therefore be in band long before READY rises.
 
 ## Performance
 
@@ -84,7 +92,7 @@ Budgets, aims and model figures on the pending list, beside the rows:
 
 - logic_power_budget: unmet budget: the routed logic takes 0.520 mW at tt against the plan's 0.5 mW (flow/run.sh at commit e5ee525 with 6.06 to 7.6 us of the logic bench's regulation run at tt, VIN 2.4 V, 3 mA, after the first handover); the benches add the synthesised estimate with its estimated clock trees, 0.480 mW over the same window; the floor is the clock pins of the window's and the loop's flip-flops on the 50 MHz clock, and a cheaper window changes the control law
 - longest_run: unmet budget: CI took 4854 s of wall time on 8 cores (80.9 minutes, 34,792 CPU s) against the plan's 60 minutes, and the longest runs took 1208 CPU s (typ at tt, VIN 2.4 V, 3 mA, 15.5 us with core B's slot), 1109 and 1102 s (regulation at fast, 0.5 mA, VIN 2.0 and 3.0 V, 10.5 us) against 8 CPU minutes (.ci/run on a clean clone of commit 150c7a6; the CPU by bench page); first attempt: slots kept out of every run but the typical, handover and drift ones, the start-up run ending 1 us after READY and the light-load run at trtol 7 took CI from 5454 s; a stored code for the line and load steps saved 3 % of four runs and was not kept; the open-loop pieces allow a looser trtol on no other bench (the ring's count moves 4.1 mV of VOUT at trtol 3 against a tenth of the mean row's margin, 3.3 mV; Integration tolerance), although the closed-loop regulation at trtol 3 stayed within the spread of trtol 1 at tt, VIN 2.0 V, 4 mA at two thirds of its CPU
-- startup_overshoot: unmet aim: the plan's start-up budget asks for no overshoot, and the highest start-up peak is 0.872 V (startup at slow, VIN 3.0 V, 1 mA, sign-off in .ci/run at commit 449351e, extracted sensor core); at VIN 3.0 V one packet is 40 to 60 mV and the window trails VOUT by several packets, so the last start-up toggles land above the band's centre; the moving mean stays in band, and no row bounds the peak
+- startup_overshoot: unmet aim: the plan's start-up budget asks for no overshoot, and the highest start-up peak is 0.872 V (startup at slow, VIN 3.0 V, 1 mA, sign-off in .ci/run at commits 449351e and 150c7a6, extracted sensor core); at VIN 3.0 V one packet is 40 to 60 mV and the window trails VOUT by several packets, so the last start-up toggles land above the band's centre; the moving mean stays in band, and no row bounds the peak
 - model_droop: open: the fitted model reads less load-step droop than the transistors, 53 against 95 mV at tt, VIN 3.0 V, 65 against 96 mV at fast, VIN 3.0 V and 89 against 106 mV at slow, VIN 2.0 V (make model at commit 9d5f7ac for the model, the Corners page for the transistors), and no settling where the transistors settle in 0.94 us at slow, VIN 2.0 V; the model's eight-phase load-step margins are optimistic by that much
 - protection: open: the over-voltage guard from VIN (vout_guard), the reset from VDD through BOR_N, their benches, the corrupted-threshold and VDD-dip cases and the guard's planted fault are not built; the threshold range check that they rely on is built and checked by the logic bench
 - crossing_slow_crossed: unmet crossing: the regulation run at ss with the larger MIM (slow_crossed, VIN 2.0 V, 4 mA) failed its window's own check, halves 6.60 mV apart against 5 mV, with a mean of 0.7979 V and 48.2 mV of ripple (make crossings at commit 62895d5); the window of whole toggle periods starts 0.1 us before the first handover and the 0.25 us means wander by about 12 mV at this corner; before the second core the same case read 0.74 mV; not mended, and outside CI
