@@ -171,7 +171,7 @@ The table was printed by `make plant` with the controller of this page (ring cou
 | fast | 3.0 | 0.5 | 0.803 | 68 | 2.2 | 2 % | 0 % |
 | fast | 3.0 | 4 | 0.800 | 54 | 0.5 | 12 % | 12 % |
 
-`make plant` ends with failures = 1. The failing case is start-up at fast, VIN 3.0 V, 0.1 mA, whose moving mean enters the band at 8.70 us (limit 8 us). It fails in the same way with the controller before the unwind, so it follows from the packet correction and not from the control law. A single packet there is about 60 mV and comes every 6 us, the toggle after start-up came at 0.792 V, and the peak of 0.852 V keeps the 1.5 us mean above 0.84 V until the load has drained it. The light-load sawtooth centring does not act on that toggle. The fitted model (`make model`) puts the same case in band at 2.17 us, and the transistor start-up bench at 2.13 us (fast, VIN 3.0 V, 0.1 mA, commit 4442e89, a single run outside the sign-off, whose rows stop at 0.5 mA).
+`make plant` ends with failures = 1. The failing case is start-up at fast, VIN 3.0 V, 0.1 mA, whose moving mean enters the band at 8.70 us (limit 8 us). It fails in the same way with the controller before the unwind, so it follows from the packet correction and not from the control law. A single packet there is about 60 mV and comes every 6 us, the toggle after start-up came at 0.792 V, and the peak of 0.852 V keeps the 1.5 us mean above 0.84 V until the load has drained it. The light-load sawtooth centring does not act on that toggle. The fitted model (`make model`) puts the same case in band at 2.17 us, and the transistor start-up bench at 2.13 us (fast, VIN 3.0 V, 0.1 mA, commit 4442e89, a single run outside the sign-off, whose start-up rows stop at 0.5 mA).
 
 The longest settling after the step down is 0 us, and after the step up 1.80 us (slow, VIN 2.0 V). The largest droop is 123 mV (slow, VIN 2.0 V), against 101 mV before the packet correction. The highest start-up peak is 0.869 V (fast, VIN 3.0 V, 0.5 mA). With the ring forced to 25 MHz and left high when EN rose, every window after calibration read 8 counts; the earlier parity count read 136 there.
 
